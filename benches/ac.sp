@@ -1,0 +1,18 @@
+lufba small-signal response, midband gain and both corners
+.param code=0 offset=0.3
+.include benches/fixture.spice
+Vsignal elsource elbase dc 0 ac 1
+
+* running, switches open
+Vpd pd 0 0
+Vfs fs 0 0
+
+.option gmin=1e-15 reltol=1e-5 abstol=1e-16
+
+.control
+set num_threads=1
+save vout
+ac dec 20 10m 1Meg
+wrdata ac.txt mag(v(vout))
+.endc
+.end

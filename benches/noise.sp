@@ -1,0 +1,19 @@
+lufba input-referred noise from 1 Hz to 10 kHz
+.param code=0 offset=0.3
+.include benches/fixture.spice
+Vsignal elsource elbase dc 0 ac 1
+
+* running, switches open
+Vpd pd 0 0
+Vfs fs 0 0
+
+.option gmin=1e-15 reltol=1e-5 abstol=1e-16
+
+.control
+set num_threads=1
+noise v(vout) Vsignal dec 20 1 10k
+setplot noise2
+let vn_uvrms = inoise_total * 1e6
+print vn_uvrms
+.endc
+.end

@@ -1,0 +1,22 @@
+lufba total harmonic distortion at 10 Hz, harmonics 2 to 9 over the last 4 of 6 cycles
+.param code=0 offset=0.3 vpk=0.03
+.param tstart=1m
+.include benches/fixture.spice
+Vsignal elsource elbase dc 0 sin(0 {vpk} 10 {tstart})
+
+* power-down, then fast settle released as the tone starts
+Vpd pdsource 0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
+Rpd pdsource pd 1k
+Vfs fssource 0 pwl(0 {vdd} {tstart} {vdd} {tstart + 10n} 0)
+Rfs fssource fs 1k
+
+.option gmin=1e-15 reltol=1e-4 abstol=1e-15
+
+.control
+set num_threads=1
+save vout
+tran 100u 601m 0 250u
+linearize vout
+wrdata thd.txt v(vout)
+.endc
+.end

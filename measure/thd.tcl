@@ -1,0 +1,91 @@
+namespace eval thd {}
+
+proc thd::harmonics {times values f0 cycles harmonics} {
+    set count [llength $times]
+    if {[llength $values] != $count} {
+        error "[llength $values] values for $count times"
+    }
+    if {$count < 2} {
+        error "record of $count points"
+    }
+    if {![string is double -strict $f0] || !($f0 > 0)} {
+        error "bad fundamental: $f0"
+    }
+    if {![string is integer -strict $cycles] || $cycles < 1} {
+        error "bad cycle count: $cycles"
+    }
+    if {![string is integer -strict $harmonics] || $harmonics < 1} {
+        error "bad harmonic count: $harmonics"
+    }
+    set previous -Inf
+    foreach t $times v $values {
+        if {![string is double -strict $t] || ![string is double -strict $v]} {
+            error "not a number: $t $v"
+        }
+        if {$t < $previous} {
+            error "time goes back at $t s"
+        }
+        set previous $t
+    }
+
+    # last whole cycles, resampled uniformly
+    set period [expr {1.0 / $f0}]
+    set stop [lindex $times end]
+    set start [expr {$stop - $cycles * $period}]
+    if {$start < [lindex $times 0] - 1e-9 * $period} {
+        error "record shorter than $cycles cycles of $f0 Hz"
+    }
+    set points [expr {max(256, 8 * $harmonics)}]
+    set step [expr {$period / $points}]
+    set samples {}
+    set j 0
+    for {set n 0} {$n < $cycles * $points} {incr n} {
+        set t [expr {$start + $n * $step}]
+        while {$j < $count - 2 && [lindex $times $j+1] <= $t} {
+            incr j
+        }
+        set t0 [lindex $times $j]
+        set t1 [lindex $times $j+1]
+        set v0 [lindex $values $j]
+        set v1 [lindex $values $j+1]
+        if {$t1 > $t0} {
+            lappend samples [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        } else {
+            lappend samples $v1
+        }
+    }
+
+    # one dft bin per harmonic, as peak amplitudes
+    set pi [expr {acos(-1.0)}]
+    set total [llength $samples]
+    set amplitudes {}
+    for {set k 1} {$k <= $harmonics} {incr k} {
+        set real 0.0
+        set imaginary 0.0
+        set n 0
+        foreach sample $samples {
+            set phase [expr {2.0 * $pi * $k * $n / $points}]
+            set real [expr {$real + $sample * cos($phase)}]
+            set imaginary [expr {$imaginary - $sample * sin($phase)}]
+            incr n
+        }
+        lappend amplitudes [expr {2.0 * hypot($real, $imaginary) / $total}]
+    }
+    return $amplitudes
+}
+
+proc thd::percent {times values f0 cycles harmonics} {
+    if {![string is integer -strict $harmonics] || $harmonics < 2} {
+        error "bad harmonic count: $harmonics"
+    }
+    set amplitudes [thd::harmonics $times $values $f0 $cycles $harmonics]
+    set fundamental [lindex $amplitudes 0]
+    if {!($fundamental > 0)} {
+        error "no fundamental at $f0 Hz"
+    }
+    set power 0.0
+    foreach amplitude [lrange $amplitudes 1 end] {
+        set power [expr {$power + $amplitude * $amplitude}]
+    }
+    return [expr {100.0 * sqrt($power) / $fundamental}]
+}

@@ -1,0 +1,24 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here wrdata.tcl]
+source [file join $here thd.tcl]
+
+if {$argc != 4} {
+    puts stderr "usage: tone_post.tcl FILE F0 CYCLES INPUT_AMPLITUDE"
+    exit 2
+}
+lassign $argv path f0 cycles input
+if {[catch {
+    if {![string is double -strict $input] || !($input > 0)} {
+        error "bad input amplitude: $input"
+    }
+    lassign [wrdata::read $path] times values
+    set output [lindex [thd::harmonics $times $values $f0 $cycles 1] 0]
+    if {!($output > 0)} {
+        error "no tone at $f0 Hz"
+    }
+    set result [expr {20.0 * log10($output / $input)}]
+} message]} {
+    puts stderr "tone_post: $message"
+    exit 1
+}
+puts [format "gain_db = %.6g" $result]

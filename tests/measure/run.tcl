@@ -1,0 +1,190 @@
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set cases [file join $root tests cases]
+foreach name {wrdata bandpass thd settle} {
+    source [file join $root measure $name.tcl]
+}
+
+set failures 0
+proc check {name script} {
+    global failures
+    if {[catch {uplevel #0 $script} result] || $result ne "1"} {
+        puts "FAIL $name"
+        incr failures
+    } else {
+        puts "PASS $name"
+    }
+}
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+proc fails {script} {
+    expr {[catch {uplevel 1 $script}] == 1}
+}
+proc load {name} {
+    global cases
+    wrdata::read [file join $cases $name]
+}
+
+# runs an entry script, returns {status stdout stderr}
+proc post {script args} {
+    global root
+    set output [file tempfile output_path]
+    set errors [file tempfile errors_path]
+    close $output
+    close $errors
+    set status 0
+    if {[catch {exec [info nameofexecutable] [file join $root measure $script] {*}$args >$output_path 2>$errors_path}]} {
+        set status 1
+    }
+    set result [list $status]
+    foreach path [list $output_path $errors_path] {
+        set channel [open $path]
+        lappend result [read $channel]
+        close $channel
+        file delete $path
+    }
+    return $result
+}
+proc figure {text name} {
+    if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
+        error "no $name"
+    }
+    return $value
+}
+proc refused {script args} {
+    lassign [post $script {*}$args] status output errors
+    expr {$status != 0 && $output eq "" && [string trim $errors] ne ""}
+}
+
+# band-pass corners
+check bandpass_known {
+    lassign [load bandpass.txt] freqs mags
+    set result [bandpass::corners $freqs $mags]
+    expr {[near [dict get $result gain_db] 20.0 0.01]
+        && [near [dict get $result fhp_hz] 0.5 0.005]
+        && [near [dict get $result flp_hz] 20e3 200]}
+}
+check bandpass_peak_first {
+    set result [bandpass::corners {1 10 100 1000 10000} {0.1 1.0 0.5 0.9 0.1}]
+    expr {[near [dict get $result gain_db] 0.0 1e-9]
+        && [near [dict get $result fhp_hz] 7.0711 0.001]
+        && [near [dict get $result flp_hz] 31.623 0.001]}
+}
+check bandpass_peak_last {
+    set result [bandpass::corners {1 10 100 1000 10000} {0.1 0.9 0.5 1.0 0.1}]
+    expr {[near [dict get $result fhp_hz] 316.23 0.01]
+        && [near [dict get $result flp_hz] 1414.2 0.1]}
+}
+check bandpass_corner_outside {
+    lassign [load bandpass.txt] freqs mags
+    expr {[fails {bandpass::corners [lrange $freqs 0 99] [lrange $mags 0 99]}]
+        && [fails {bandpass::corners [lrange $freqs 40 end] [lrange $mags 40 end]}]}
+}
+check bandpass_bad_input {
+    expr {[fails {bandpass::corners {} {}}]
+        && [fails {bandpass::corners {1 10 100} {0.1 1}}]
+        && [fails {bandpass::corners {1 10 100 1000} {0.1 1 x 0.1}}]
+        && [fails {bandpass::corners {1 100 10 1000} {0.1 1 1 0.1}}]}
+}
+
+# harmonic distortion
+check thd_known {
+    lassign [load thd.txt] times values
+    near [thd::percent $times $values 10.0 4 9] 1.118 0.01
+}
+check thd_harmonic_amplitudes {
+    lassign [load thd.txt] times values
+    lassign [thd::harmonics $times $values 10.0 4 3] first second third
+    expr {[near $first 0.03 0.0003] && [near $second 0.0003 0.00001] && [near $third 0.00015 0.00001]}
+}
+check tone_post_file {
+    lassign [post tone_post.tcl [file join $cases thd.txt] 10 4 0.003] status output
+    expr {$status == 0 && [near [figure $output gain_db] 20.0 0.01]}
+}
+check tone_post_refuses {
+    expr {[refused tone_post.tcl [file join $cases missing.txt] 10 4 0.003]
+        && [refused tone_post.tcl [file join $cases garbled.txt] 10 4 0.003]
+        && [refused tone_post.tcl [file join $cases empty.txt] 10 4 0.003]
+        && [refused tone_post.tcl [file join $cases thd.txt] 10 4 0]
+        && [refused tone_post.tcl [file join $cases thd.txt] 10 7 0.003]
+        && [refused tone_post.tcl [file join $cases thd.txt] 10 4]}
+}
+check thd_bad_input {
+    lassign [load thd.txt] times values
+    expr {[fails {thd::percent $times $values 10.0 7 9}]
+        && [fails {thd::percent $times $values 0 4 9}]
+        && [fails {thd::percent $times $values 10.0 4 1}]
+        && [fails {thd::percent $times [lrange $values 1 end] 10.0 4 9}]
+        && [fails {thd::percent [lreverse $times] $values 10.0 4 9}]
+        && [fails {thd::percent {0 0.1 x} {1 2 3} 10.0 1 9}]}
+}
+
+# settling after enable
+check settle_from_above {
+    lassign [load settle_above.txt] times values
+    near [settle::time $times $values 1e-3 0.2 0.02] [expr {0.5e-3 * log(15.0)}] 1.4e-5
+}
+check settle_from_below {
+    lassign [load settle_below.txt] times values
+    near [settle::time $times $values 1e-3 0.2 0.02] [expr {0.8e-3 * log(7.5)}] 1.6e-5
+}
+check settle_last_exit {
+    expr {[near [settle::time {0 1 2 3 4 5 10} {1.0 0 0 0.15 0 0 0} 0 10 0.1] 3.3333 1e-4]
+        && [near [settle::time {0 1 2 3 4 5 10} {0.15 0 0 -1.0 0 0 0} 0 10 0.1] 3.9 1e-4]
+        && [near [settle::time {0 1 2 3 4 5 10} {-0.15 0.05 0 0 0 0 0} 2 10 0.1] 0.0 0]}
+}
+check settle_bad_input {
+    lassign [load settle_above.txt] times values
+    expr {[fails {settle::time $times $values 1e-3 0.3 0.02}]
+        && [fails {settle::time $times $values 1e-3 0.2 0}]
+        && [fails {settle::time $times $values 0.2 0.1 0.02}]
+        && [fails {settle::time $times [lrange $values 1 end] 1e-3 0.2 0.02}]
+        && [fails {settle::time {0 1 2} {0 x 0} 0 2 0.1}]}
+}
+
+# entry scripts
+check ac_post_file {
+    lassign [post ac_post.tcl [file join $cases bandpass.txt]] status output
+    expr {$status == 0 && [near [figure $output gain_db] 20.0 0.01]
+        && [near [figure $output fhp_hz] 0.5 0.005] && [near [figure $output flp_hz] 20e3 200]}
+}
+check thd_post_file {
+    lassign [post thd_post.tcl [file join $cases thd.txt] 10 4] status output
+    expr {$status == 0 && [near [figure $output thd_pct] 1.118 0.01]}
+}
+check settle_post_file {
+    lassign [post settle_post.tcl [file join $cases settle_below.txt] 1e-3 0.2 0.02] status output
+    expr {$status == 0 && [near [figure $output settle_ms] 1.6119 0.016]}
+}
+check post_missing_file {
+    expr {[refused ac_post.tcl [file join $cases missing.txt]]
+        && [refused thd_post.tcl [file join $cases missing.txt] 10 4]
+        && [refused settle_post.tcl [file join $cases missing.txt] 1e-3 0.2 0.02]}
+}
+check post_empty_file {
+    expr {[refused ac_post.tcl [file join $cases empty.txt]]
+        && [refused thd_post.tcl [file join $cases empty.txt] 10 4]
+        && [refused settle_post.tcl [file join $cases empty.txt] 1e-3 0.2 0.02]}
+}
+check post_garbled_file {
+    expr {[refused ac_post.tcl [file join $cases garbled.txt]]
+        && [refused thd_post.tcl [file join $cases garbled.txt] 10 4]
+        && [refused settle_post.tcl [file join $cases garbled.txt] 1e-3 2e-3 0.02]
+        && [refused ac_post.tcl [file join $cases complex.txt]]}
+}
+check post_failed_measurement {
+    set source [open [file join $cases bandpass.txt]]
+    set lines [lrange [split [read $source] \n] 0 99]
+    close $source
+    set high_pass [file tempfile high_pass_path]
+    puts $high_pass [join $lines \n]
+    close $high_pass
+    set refused_high_pass [refused ac_post.tcl $high_pass_path]
+    file delete $high_pass_path
+    expr {$refused_high_pass
+        && [refused thd_post.tcl [file join $cases thd.txt] 10 7]
+        && [refused settle_post.tcl [file join $cases settle_above.txt] 1e-3 0.3 0.02]
+        && [refused thd_post.tcl [file join $cases thd.txt] 10]}
+}
+
+exit [expr {$failures > 0}]
