@@ -1,13 +1,15 @@
 lufba small-signal response, midband gain and both corners
 .param code=0 offset=0.3
 .include benches/fixture.spice
+X1 vin vref vout ibias pd fs code0 code1 code2 code3 vdd vss lufba
+Cload vout vss 2p
 Vsignal elsource elbase dc 0 ac 1
 
 * running, switches open
 Vpd pd 0 0
 Vfs fs 0 0
 
-.option gmin=1e-15 reltol=1e-5 abstol=1e-16
+.option reltol=1e-5 abstol=1e-16
 
 .control
 set num_threads=1

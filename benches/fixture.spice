@@ -28,8 +28,3 @@ Vcode2 code2source 0 {bit2*vdd}
 Rcode2 code2source code2 1k
 Vcode3 code3source 0 {bit3*vdd}
 Rcode3 code3source code3 1k
-
-X1 vin vref vout ibias pd fs code0 code1 code2 code3 vdd vss lufba
-
-* adc sampler
-Cload vout vss 2p

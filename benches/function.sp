@@ -3,19 +3,24 @@ lufba whole amplifier with the sequencer, in-band gain of a 5 mV 200 Hz tone on 
 .param tenable=1m
 .include benches/fixture.spice
 .include benches/sequencer.spice
+X1 vin vref vout ibias pd fs code0 code1 code2 code3 vdd vss lufba
+Cload vout vss 2p
 Vsignal elsource elbase sin(0 5m 200 0)
+* 32.768 kHz clock with 20 ns edges, running in bursts around the enable edges only; it reaches nothing but the
+* sequencer, which holds its state while the clock stops, and every clock edge costs the solver a breakpoint
+.param period={1/32768}
+Vclock clocksource 0 pulse(0 {vdd} {period/4} 20n 20n {period/2 - 20n} {period} 100)
 Venable enablesource 0 pwl(0 0 {tenable} 0 {tenable + 10n} {vdd})
 
-.option gmin=1e-15 reltol=1e-4 abstol=1e-15
+.option reltol=1e-4 abstol=1e-15
 
 .control
 set num_threads=1
 save vout
 
-* the sequencer's vvp path is opened from the working folder, so run from the project root
-cd $ROOT
-tran 5u 31m 0 20u
-cd $SIGNOFF_DIR
+* d_cosim opens its vvp from the working folder when the run starts, and lower-cases the model line
+shell cp $ROOT/build/rtl/lufba_seq.vvp lufba_seq.vvp
+tran 5u 31m 0 50u
 wrdata function.txt v(vout)
 .endc
 .end

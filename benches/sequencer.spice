@@ -1,6 +1,4 @@
-* 32.768 kHz clock with real edges
-.param period={1/32768}
-Vclock clocksource 0 pulse(0 {vdd} {period/4} 20n 20n {period/2 - 20n} {period})
+* the bench's clock source drives clocksource
 Rclock clocksource clock 1k
 Cclock clock 0 5f
 
@@ -15,7 +13,7 @@ Cenable enable 0 5f
 Abridgein [clock reset enable] [clocklogic resetlogic enablelogic] tologic
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2}
 Asequencer [clocklogic resetlogic enablelogic] [pdlogic fslogic] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["build/rtl/lufba_seq.vvp"]
+.model sequencer d_cosim simulation="ivlng" sim_args=["lufba_seq.vvp"]
 Abridgeout [pdlogic fslogic] [pdbridge fsbridge] toanalog
 .model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
 

@@ -1,6 +1,8 @@
 lufba supply current running and in power-down, bench reference excluded
 .param code=15 offset=0.3
 .include benches/fixture.spice
+X1 vin vref vout ibias pd fs code0 code1 code2 code3 vdd vss lufba
+Cload vout vss 2p
 Vsignal elsource elbase 0
 
 * running from a short fast settle, then power-down from 20 ms
@@ -9,7 +11,7 @@ Rpd pdsource pd 1k
 Vfs fssource 0 pwl(0 {vdd} 600u {vdd} 600.01u 0 20m 0 20.00001m {vdd})
 Rfs fssource fs 1k
 
-.option gmin=1e-15 reltol=1e-4 abstol=1e-15
+.option reltol=1e-4 abstol=1e-15
 
 .control
 set num_threads=1

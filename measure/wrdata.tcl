@@ -2,6 +2,12 @@ namespace eval wrdata {}
 
 # returns {xs ys} from the first x y pair of an ngspice wrdata file
 proc wrdata::read {path} {
+    lassign [wrdata::columns $path] xs columns
+    return [list $xs [lindex $columns 0]]
+}
+
+# returns {xs {ys ...}} with one list of values for each x y pair of the file
+proc wrdata::columns {path} {
     if {![file isfile $path]} {
         error "no such file: $path"
     }
@@ -10,7 +16,6 @@ proc wrdata::read {path} {
     close $channel
 
     set xs {}
-    set ys {}
     set width 0
     set number 0
     foreach line [split $text \n] {
@@ -41,10 +46,16 @@ proc wrdata::read {path} {
             }
         }
         lappend xs [lindex $fields 0]
-        lappend ys [lindex $fields 1]
+        for {set i 1} {$i < $count} {incr i 2} {
+            lappend column([expr {$i / 2}]) [lindex $fields $i]
+        }
     }
     if {[llength $xs] == 0} {
         error "$path: no data"
     }
-    return [list $xs $ys]
+    set columns {}
+    for {set i 0} {$i < $width / 2} {incr i} {
+        lappend columns $column($i)
+    }
+    return [list $xs $columns]
 }

@@ -1,7 +1,11 @@
 .subckt lufba_core vin vref vout ib_tail ib_casc icode_fb icode_ref ifix_fb ifix_ref fs fsb pd pdb vdd vss
-
-* amplifier and pseudo-resistors
 XOTA xp xn vout ib_tail ib_casc pd vdd vss lufba_ota
+XNET vin vref vout xn xp icode_fb icode_ref ifix_fb ifix_ref fs fsb pd pdb vdd vss lufba_network
+.ends lufba_core
+
+.subckt lufba_network vin vref vout xn xp icode_fb icode_ref ifix_fb ifix_ref fs fsb pd pdb vdd vss
+
+* pseudo-resistors and switches
 XPR xn vout icode_fb ifix_fb pd vdd vss lufba_pr
 XPRREF xp vref icode_ref ifix_ref pd vdd vss lufba_pr
 XSW xn vout xp vref fs fsb pd pdb vdd vss lufba_fsw
@@ -62,4 +66,4 @@ XC4B xp vref sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 CWN xn vss 25f
 CWP xp vss 25f
 CWO vout vss 30f
-.ends lufba_core
+.ends lufba_network

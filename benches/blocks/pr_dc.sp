@@ -1,5 +1,5 @@
 lufba_pr large-signal conductance, tuning ratio and bias-source headroom
-.option gmin=1e-15 reltol=1e-5 abstol=1e-16
+.option reltol=1e-5 abstol=1e-16
 
 Vdd vdd 0 {vdd}
 Vref a 0 {vdd/2}

@@ -37,7 +37,6 @@ xfs_buffer fs_bridge vss vss vdd vdd fs sky130_fd_sc_hd__buf_2
 cpd pd 0 5f
 cfs fs 0 5f
 
-.option gmin=1e-15
 
 .control
 set num_threads=1

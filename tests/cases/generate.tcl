@@ -1,4 +1,4 @@
-# writes bandpass.txt, thd.txt, settle_above.txt and settle_below.txt here, in ngspice wrdata columns
+# writes bandpass.txt, thd.txt, settle_above.txt, settle_below.txt and the startup_*.txt cases here, in ngspice wrdata columns
 set here [file dirname [file normalize [info script]]]
 set pi [expr {acos(-1.0)}]
 
@@ -57,6 +57,31 @@ foreach {name amplitude tau} {settle_above 0.3 0.5e-3 settle_below -0.15 0.8e-3}
         }
         lappend rows [list $t $value]
         set t [expr {$t + ($t < 5e-3 ? 20e-6 : 2e-3)}]
+    }
+    write [file join $here $name.txt] $rows
+}
+
+# bias branches rising after enable at 100 us: 250 nA with 20 us and 20 nA with 50 us, in both orders,
+# and one branch that never starts
+foreach {name branches} {
+    startup_ab {{250e-9 20e-6} {20e-9 50e-6}}
+    startup_ba {{20e-9 50e-6} {250e-9 20e-6}}
+    startup_dead {{250e-9 20e-6} {1e-12 0}}
+} {
+    set rows {}
+    for {set n 0} {$n <= 1000} {incr n} {
+        set t [expr {$n * 1e-6}]
+        set row {}
+        foreach branch $branches {
+            lassign $branch final tau
+            if {$t <= 100e-6 || $tau == 0} {
+                set value [expr {$tau == 0 ? $final : 0.0}]
+            } else {
+                set value [expr {$final * (1.0 - exp(-($t - 100e-6) / $tau))}]
+            }
+            lappend row $t $value
+        }
+        lappend rows $row
     }
     write [file join $here $name.txt] $rows
 }

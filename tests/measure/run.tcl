@@ -1,6 +1,6 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set cases [file join $root tests cases]
-foreach name {wrdata bandpass thd settle} {
+foreach name {wrdata bandpass thd settle startup} {
     source [file join $root measure $name.tcl]
 }
 
@@ -108,6 +108,24 @@ check tone_post_refuses {
         && [refused tone_post.tcl [file join $cases thd.txt] 10 4 0]
         && [refused tone_post.tcl [file join $cases thd.txt] 10 7 0.003]
         && [refused tone_post.tcl [file join $cases thd.txt] 10 4]}
+}
+check startup_slowest_branch {
+    lassign [wrdata::columns [file join $cases startup_ab.txt]] times ab
+    lassign [wrdata::columns [file join $cases startup_ba.txt]] times ba
+    set expected [expr {50e-6 * log(10.0)}]
+    expr {[near [startup::time $times $ab 100e-6 1e-3 0.1 1e-9] $expected 0.5e-6]
+        && [near [startup::time $times $ba 100e-6 1e-3 0.1 1e-9] $expected 0.5e-6]}
+}
+check startup_post_file {
+    lassign [post startup_post.tcl [file join $cases startup_ab.txt] 100e-6 1e-3 1e-9] status output
+    expr {$status == 0 && [near [figure $output time_us] 115.13 0.5]}
+}
+check startup_refuses {
+    expr {[refused startup_post.tcl [file join $cases startup_dead.txt] 100e-6 1e-3 1e-9]
+        && [refused startup_post.tcl [file join $cases missing.txt] 100e-6 1e-3 1e-9]
+        && [refused startup_post.tcl [file join $cases garbled.txt] 100e-6 1e-3 1e-9]
+        && [refused startup_post.tcl [file join $cases startup_ab.txt] 100e-6 2e-3 1e-9]
+        && [refused startup_post.tcl [file join $cases startup_ab.txt] 100e-6 1e-3 0]}
 }
 check thd_bad_input {
     lassign [load thd.txt] times values

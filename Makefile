@@ -1,0 +1,41 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF ?= signoff
+BENCHES := ac noise thd supply loop startup settle function
+
+.PHONY: all rtl sim test test-measure signoff pr-bench gmin lock clean
+
+all: rtl
+
+rtl: build/rtl/lufba_seq.vvp
+
+build/rtl/lufba_seq.vvp: rtl/lufba_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+# the whole amplifier at the typical corner, bench by bench
+sim: rtl
+	for bench in $(BENCHES); do $(SIGNOFF) sim signoff/lufba.toml $$bench --corner tt || exit 1; done
+
+test: rtl test-measure signoff
+
+test-measure:
+	tclsh tests/measure/run.tcl
+
+# every configuration, whole; the last line of each run is its verdict
+signoff: rtl
+	cat signoff/pending
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# pseudo-resistor block bench at the typical and both extreme corners
+pr-bench:
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/lufba.toml pr_block --corner $$corner || exit 1; done
+
+# code 0 corner and settle time with one decade less gmin
+gmin: rtl
+	tclsh scripts/gmin.tcl
+
+lock:
+	$(SIGNOFF) lock
+
+clean:
+	rm -rf build
