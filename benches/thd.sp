@@ -1,4 +1,4 @@
-lufba total harmonic distortion at 10 Hz, harmonics 2 to 9 over the last 4 of 6 cycles
+lufba total harmonic distortion at 10 Hz, harmonics 2 to 9 over the last 4 of 10 cycles
 .param code=0 offset=0.3 vpk=0.03
 .param tstart=1m
 .include benches/fixture.spice
@@ -17,7 +17,7 @@ Rfs fssource fs 1k
 .control
 set num_threads=1
 save vout
-tran 100u 601m 0 250u
+tran 100u 1001m 0 250u
 linearize vout
 wrdata thd.txt v(vout)
 .endc

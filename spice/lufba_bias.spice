@@ -35,23 +35,24 @@ xmidc pcasc ncasc midx vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=10 ad=5.8 as=
 
 * stacked pmos diodes, 10 fingers of 10 na
 * lvt throughout, because two regular vsg leave the nmos cascode below no headroom at ss_cold
-* w=4 l=4 mirror fingers give 16 um2 at a lower vsg than w=2 l=8, and w=8 l=0.5 cascode fingers
+* w=8 l=4 mirror fingers give 32 um2 for iunit matching at a low vsg, and w=8 l=0.5 cascode fingers
 * keep 0.1 v on the nmos cascode below at ss_cold and sf_cold
-xpdiode pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
+* at fs_hot the lvt diode runs on under 0.1 v of vsg and is short of saturation, so the sourced outputs read about 6% high there
+xpdiode pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8
 xpdiodec pcasc pcasc pmirror vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8
 xpmirrorpd pmirror pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xpcascpd pcasc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * ib_casc, 25 fingers for 250 na
-xcasc cascx pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=4 nf=25 ad=29 as=29 pd=214.5 ps=214.5
+xcasc cascx pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=25 ad=58 as=58 pd=414.5 ps=414.5
 xcascc cascd pcasc cascx vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=25 ad=58 as=58 pd=414.5 ps=414.5
 
 * iunit, 2 fingers for 20 na
-xunit unitx pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xunit unitx pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xunitc unitd pcasc unitx vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * output cuts
-* the lvt sources leak about 8 na at ff_hot with their gates at vdd, so a regular nmos opens each output
+* the lvt sources leak several na at ff_hot with their gates at vdd, so a regular nmos opens each output
 * l=1 for low off leakage, on-resistance is of no concern at these currents
 xcascsw ib_casc pdb cascd vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xunitsw iunit pdb unitd vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1

@@ -1,0 +1,73 @@
+Design notes
+============
+
+Each entry is a failure met while the first transistor circuit was built, with its cause and its fix.
+Figures name the bench and corner that gave them.
+
+Pseudo-resistor conductance a thousand times too high
+-----------------------------------------------------
+
+The first sizing of ``lufba_pr`` gave 1.3 nS across the chain at tt, where about 2 pS was wanted
+(block bench ``pr_block``, scratch copy). The translinear loop sets the current density of the
+resistor devices to the square of the diode density over the pair density, and the diodes had been
+given nanoamperes per square where a few hundred picoamperes were needed. The diodes were made wider,
+the pair longer, and each half of a segment became two series devices of 0.42/20 um.
+
+Mirror ratios wrong with ``nf`` and ``mult``
+--------------------------------------------
+
+A PMOS diode of w=8 nf=8 l=8 mirrored into one w=1 l=8 device gave 1:4.7 instead of 1:8, and
+``mult=8`` on a kit device was ignored and gave 1:1 (scratch deck at tt). The kit bins its model
+parameters on the device's total width, and the narrow-width shift of the threshold is large in weak
+inversion. Every ratioed mirror now repeats one unit instance on both sides.
+
+Averaging pair lost the threshold cancellation at ff_hot
+--------------------------------------------------------
+
+With the averaging pair at l=2 um, code 0 came out at 2.85 Hz at ff_hot against 0.71 Hz at tt
+(``pr_block``). The pair runs with about 1 V across it while the diodes and the resistor devices
+have almost none, so drain-induced barrier lowering moved the pair's gate-source voltage and not the
+others'. The pair was lengthened to 8 um, and code 0 fell to 1.15 Hz at ff_hot.
+
+Separate followers do not fit at ss_cold
+----------------------------------------
+
+A PMOS source follower in front of each input of the averaging pair stacks two gate-source voltages
+on top of the segment's end node. At ss_cold with vout at vref + 300 mV that is 1.11 V plus two
+low-threshold gate-source voltages of about 0.3 V each (0.33 V for 1 nA in a 4/2 um device at ss and
+0 C), plus 0.1 V for the tail, which is more than 1.62 V. The two devices of the averaging pair
+therefore act as the source followers of the two end nodes into one shared tail, and the gate is
+taken two low-threshold diodes below their common source. That leaves exactly one PMOS threshold in
+the drive, which cancels against the resistor devices' own.
+
+Regular-threshold resistor devices need a gate below ground
+-----------------------------------------------------------
+
+A regular pfet_01v8 resistor device at a fraction of a picoampere needs about 0.55 V of gate drive at
+ss_cold, which puts its gate below vss when vout sits at vref - 300 mV (0.51 V). The resistor
+devices, the averaging pair and the diodes are all pfet_01v8_lvt, so that the cancelled threshold is
+one device type.
+
+Sequencer not found by d_cosim
+------------------------------
+
+d_cosim opens its ``sim_args`` file from ngspice's working folder, not from the deck's, and ngspice
+lower-cases the whole ``.model`` line, so an absolute path with capitals fails. The sign-off tool
+runs each deck in its own folder. Each sequencer bench copies ``build/rtl/lufba_seq.vvp`` into its run
+folder with a ``shell`` command before the transient starts.
+
+Settle run of 17 minutes
+------------------------
+
+With a free-running 32.768 kHz clock of 20 ns edges, the function bench needed 49,502 time points
+for 31 ms, about 48 for each clock period, because every source breakpoint restarts the solver's step.
+A 200 ms settle run would have taken about 17 minutes on one thread. The clock reaches nothing but
+the sequencer, which holds its state while the clock stops, so the benches run it in bursts of 100
+or 120 periods around each enable edge. The settle run at tt now takes about 45 s.
+
+Ammeter currents ringing in the startup bench
+---------------------------------------------
+
+The first startup run reported 490 us at tt. The bias-net currents through the bench's zero-volt
+ammeters alternated in sign from one time point to the next, which is trapezoidal ringing on nodes
+held by capacitance alone. The startup bench uses Gear integration and gives 94.7 us.
