@@ -71,3 +71,29 @@ Ammeter currents ringing in the startup bench
 The first startup run reported 490 us at tt. The bias-net currents through the bench's zero-volt
 ammeters alternated in sign from one time point to the next, which is trapezoidal ringing on nodes
 held by capacitance alone. The startup bench uses Gear integration and gives 94.7 us.
+
+Second harmonic from the averaging pairs' gate capacitance
+----------------------------------------------------------
+
+With 8/8 um averaging pairs, THD at 30 mV was 0.92% at tt and 1.03% at ff_hot, almost all second
+harmonic, and it grew in proportion to the amplitude (thd). The conductance asymmetry of the chain
+accounts for about 0.2% only. The pairs put about 1 pF of voltage-dependent gate capacitance on every
+inner node of the chain, and that nonlinear capacitance sits in parallel with C2. Pairs of 2/8 um with
+a quarter of the tail current halved the second harmonic (0.46% in a scratch run at tt), and THD is now
+0.44 to 0.54% over the four corners.
+
+Code-current mismatch steered into the pair
+-------------------------------------------
+
+With the small pairs, the code 15 corner had a mean minus three sigma of -28.8 Hz over 24 samples (ac
+at tt). The diode current enters each segment from a PMOS mirror at the pair's common source and leaves
+through an NMOS sink below the diodes, so any mismatch between the two flows into the pair, and at code
+15 it was as large as the pair's own 1.25 nA. The code current of a segment was cut to about 0.3 nA a
+step, with narrower diodes that keep its density, and the three-sigma figure is now 36.0 Hz.
+
+OTA transconductance below the plan
+-----------------------------------
+
+The input pair gives 13.2 uS at tt instead of about 16 uS (ota_ac block bench). The low-threshold PMOS
+of the kit reaches only 21 to 22 uS per uA in deep weak inversion, and more current would break the
+OTA's 2.5 uA budget. The noise row is met anyway, at 14.2 uVrms at the worst corner.

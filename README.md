@@ -1,0 +1,109 @@
+# LUFBA
+
+LUFBA is a duty-cycled biopotential band-pass amplifier for a wearable ECG and EEG patch chip in SKY130.
+The electrode couples through C1 (10 pF) into the inverting input of a folded-cascode OTA, and C2 (1 pF)
+closes the loop, so the midband gain is C1/C2 (20 dB). A segmented pseudo-resistor across C2 sets the DC
+level and the high-pass corner. Each of its eight segments has its own gate, driven by a low-threshold
+PMOS pair whose common source follows the average of the segment's two end nodes, so the resistance
+holds as the signal swings. A 4-bit current DAC programs the corner, which goes as (code + 1) squared.
+The amplifier powers down between acquisition windows, and a sequencer holds fast-settle switches for
+16 cycles of a 32.768 kHz clock after enable, so the output is on its baseline well inside 2 ms.
+
+```
+                  C1 10p                          C2 1p
+ vin ──electrode──||──┬── xn ─────────────────────||────────────┐
+                      │   ┌──[lufba_pr, 8 segments]──┐          │
+                      │   ├──────────[S1]────────────┴──────────┤
+                      └──(−)                                    │
+                          lufba_ota ────────────────────────────┴── vout ── 2 pF
+                      ┌──(+)                                    [S3 to vref in power-down]
+ vref ─────────||─────┴── xp   C1' 10p and C2' 1p to vref, lufba_pr and S2 from xp to vref
+ ibias 1 uA ─> lufba_bias ─> OTA, pseudo-resistor tails, DAC unit ─> lufba_idac (code) ─> both pseudo-resistors
+ en, clk ─> lufba_seq ─> pd, fs
+```
+
+## Results
+
+Every figure below is from the transistor schematic with junction areas and estimated wire loads, in
+the run `make test` (`signoff run signoff/lufba.toml`), over the four corners of the specification:
+tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Function, gain of a 5 mV 200 Hz tone after enable, 300 mV offset (dB) | 19.5 to 20.5 | 19.95 | 19.95 | 19.94 | 19.93 |
+| Midband gain, code 0 (dB) | 19.5 to 20.5 | 19.95 | 19.96 | 19.95 | 19.94 |
+| Midband gain, code 15 (dB) | 19.5 to 20.5 | 19.95 | 19.95 | 19.93 | 19.91 |
+| Low-pass corner, code 0 (kHz) | 10 or more | 65.8 | 67.5 | 57.1 | 61.3 |
+| High-pass corner, code 0 (Hz) | 2 or less | 0.30 | 0.15 | 0.22 | 1.41 |
+| High-pass corner, code 15 (Hz) | 10 or more | 61.6 | 41.5 | 43.3 | 97.7 |
+| THD, 30 mV peak at 10 Hz, code 0 (%) | 1 or less | 0.53 | 0.49 | 0.44 | 0.54 |
+| Input noise, 1 Hz to 10 kHz, code 0, by .noise (uVrms) | 20 or less | 11.9 | 11.1 | 12.8 | 14.2 |
+| Settling after enable, worst of codes 0 and 15 and offsets of +/-300 mV (ms) | 2 or less | 0 | 0.099 | 0.094 | 0.085 |
+| Settling after a window that ended at a 300 mV output peak (ms) | 2 or less | 0 | 0.092 | 0.086 | 0.077 |
+| Phase margin (deg) | 60 or more | 89.0 | 88.9 | 89.0 | 89.0 |
+| Bias start-up (us) | 250 or less | 95.7 | 104.3 | 97.5 | 84.7 |
+| Supply current, code 15 (uA) | 8 or less | 3.05 | | | |
+
+With 24 mismatch samples at tt, the code 0 corner reaches 0.42 Hz at the mean plus three sigma (limit
+2 Hz) and the code 15 corner 36.0 Hz at the mean minus three sigma (limit 10 Hz). A settling time of 0
+means that the output never left the 20 mV band after enable.
+
+The stretch rows are not met. THD for a 60 mV peak input at tt is 1.07% (goal 1%), and the power-down
+current at ff_hot is 126.8 nA (goal 20 nA, 1.8 nA at ss_hot). The rows of the real-number model, the
+sequencer's own bench and its flow are not built yet. What is not met or not built is listed in
+`signoff/pending`, which every CI run prints.
+
+## Ports
+
+| Port | Kind | Notes |
+|---|---|---|
+| vin | analog input | electrode, vref plus up to 300 mV of offset |
+| vref | analog input | vdd/2, from the chip's reference buffer |
+| vout | analog output | drives the 2 pF sampler of the next ADC |
+| ibias | current input | 1 uA into the pin, not counted in the supply current |
+| pd | digital input | high is power-down |
+| fs | digital input | high closes the fast-settle switches S1 and S2 |
+| code0 to code3 | digital inputs | high-pass code, static |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Blocks
+
+| File | Subcircuit | Contents |
+|---|---|---|
+| spice/lufba_ota.spice | lufba_ota | folded cascode, low-threshold PMOS input pair, self-cascode sources |
+| spice/lufba_pr.spice | lufba_pr | eight segments, each with its averaging pair, two diodes and a code-current sink |
+| spice/lufba_idac.spice | lufba_idac | (code + 1) units of 10 nA on two matched outputs |
+| spice/lufba_bias.spice | lufba_bias | mirrors of the 1 uA reference, all cut in power-down |
+| spice/lufba_fsw.spice | lufba_fsw | S1, S2 and S3 transmission gates |
+| spice/lufba_core.spice | lufba_core | OTA and the feedback network with 44 MIM units of 0.5 pF |
+| spice/lufba.spice | lufba | core, DAC, bias and the input inverters |
+| rtl/lufba_seq.sv | lufba_seq | two-flop synchroniser, hold counter, pd and fs |
+
+The testbenches are plain ngspice decks under benches/. The sequencer runs in d_cosim under Icarus, and
+its outputs reach the amplifier through sky130_fd_sc_hd__buf_2 cells in transistors. The measurements
+of corner frequency, THD, tone gain, settling and start-up are Tcl procedures under measure/, tested by
+tests/measure/run.tcl.
+
+## Use
+
+The main job simulates the whole amplifier at the typical corner, bench by bench, and prints its figures:
+
+    make sim
+
+The tests build the sequencer, run the measurement tests and run `signoff run` on every configuration in
+signoff/:
+
+    make test
+
+Other targets are `make pr-bench` (pseudo-resistor block bench at tt, ss_cold and ff_hot) and `make gmin`
+(the code 0 corner and the settle time with gmin lowered from 1e-15 to 1e-16 S).
+
+The project needs `signoff`, the sign-off command of this machine, with ngspice 45 (with d_cosim),
+Icarus Verilog 13, Tcl 8.6 and the sky130A PDK under `$PDK_ROOT`. The last line of a `signoff run` is
+its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list.
+
+## Documents
+
+doc/design_review.rst holds the review findings and the run that covers each. doc/design_notes.rst
+holds the design failures met so far, with their causes and fixes.
