@@ -19,13 +19,7 @@ proc settle::at {times values t} {
 }
 
 proc settle::time {times values t_enable t_final band} {
-    set count [llength $times]
-    if {[llength $values] != $count} {
-        error "[llength $values] values for $count times"
-    }
-    if {$count < 2} {
-        error "record of $count points"
-    }
+    wrdata::check $times $values
     foreach {name number} [list t_enable $t_enable t_final $t_final band $band] {
         if {![string is double -strict $number]} {
             error "$name not a number: $number"
@@ -33,16 +27,6 @@ proc settle::time {times values t_enable t_final band} {
     }
     if {!($band > 0)} {
         error "band not positive: $band"
-    }
-    set previous -Inf
-    foreach t $times v $values {
-        if {![string is double -strict $t] || ![string is double -strict $v]} {
-            error "not a number: $t $v"
-        }
-        if {$t < $previous} {
-            error "time goes back at $t s"
-        }
-        set previous $t
     }
     if {$t_final > [lindex $times end] || $t_final < [lindex $times 0]} {
         error "t_final $t_final s outside the record"

@@ -1,13 +1,8 @@
 namespace eval thd {}
 
 proc thd::harmonics {times values f0 cycles harmonics} {
+    wrdata::check $times $values
     set count [llength $times]
-    if {[llength $values] != $count} {
-        error "[llength $values] values for $count times"
-    }
-    if {$count < 2} {
-        error "record of $count points"
-    }
     if {![string is double -strict $f0] || !($f0 > 0)} {
         error "bad fundamental: $f0"
     }
@@ -16,16 +11,6 @@ proc thd::harmonics {times values f0 cycles harmonics} {
     }
     if {![string is integer -strict $harmonics] || $harmonics < 1} {
         error "bad harmonic count: $harmonics"
-    }
-    set previous -Inf
-    foreach t $times v $values {
-        if {![string is double -strict $t] || ![string is double -strict $v]} {
-            error "not a number: $t $v"
-        }
-        if {$t < $previous} {
-            error "time goes back at $t s"
-        }
-        set previous $t
     }
 
     # last whole cycles, resampled uniformly

@@ -59,3 +59,24 @@ proc wrdata::columns {path} {
     }
     return [list $xs $columns]
 }
+
+# a record for a measurement: equal lengths, numbers, and a sweep that never goes back
+proc wrdata::check {times values} {
+    set count [llength $times]
+    if {[llength $values] != $count} {
+        error "[llength $values] values for $count times"
+    }
+    if {$count < 2} {
+        error "record of $count points"
+    }
+    set previous -Inf
+    foreach t $times v $values {
+        if {![string is double -strict $t] || ![string is double -strict $v]} {
+            error "not a number: $t $v"
+        }
+        if {$t < $previous} {
+            error "time goes back at $t s"
+        }
+        set previous $t
+    }
+}
