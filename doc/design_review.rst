@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice before and during the first transistor circuit, each time from the
 specification and the plan alone. The table keeps every finding that held, with the case that fails, its
 severity, the fix and the test or run that covers it. Rows R1 to R8 come from the first review and S1 from
-the second. Figures name the run that made them. ``make test`` is the whole sign-off run on the schematic,
+the second. The drive of the pseudo-resistor as built differs from the plan, so its description
+(doc/pseudo_resistor.rst) was reviewed once more, from the specification and that description alone,
+and rows P1 to P5 hold what that review found. Figures name the run that made them. ``make test`` is the whole sign-off run on the schematic,
 ``make pr-bench`` runs the pseudo-resistor block bench (``pr_block``) at tt, ss_cold and ff_hot, and
 ``make gmin`` repeats the ac and settle benches at tt with gmin lowered to 1e-16 S.
 
@@ -86,6 +88,44 @@ the second. Figures name the run that made them. ``make test`` is the whole sign
        at every corner (``make test``). In a scratch copy of the tt run with the reset devices removed,
        the output drifted 1.5 mV between release and 200 ms, against 0.04 mV with them. The case holds,
        though it is about ten times smaller here than the 18 mV of the hand estimate.
+   * - P1
+     - high
+     - In power-down every resistor device of PR' is fully on and holds channel charge. After enable
+       that charge drains onto the non-inverting input, estimated at 40 mV, and the output then decays
+       with the slow time constant and breaks the 20 mV band.
+     - None needed. The description left out S2, which ties the non-inverting input to vref for the
+       whole hold, after the gates of PR' have settled.
+     - Row settle at every corner, code 0 and 15, both offset signs, at most 0.099 ms (``make test``).
+   * - P2
+     - medium
+     - Code 0 at ff_hot lies 3.7 times above code 15 / 256, a conductance that does not follow the
+       code. The review suspected leakage of the reset device out of the gate node.
+     - A scratch run with the reset device lengthened from 0.5 to 4 um moved the code 0 corner at
+       ff_hot by 0.6% only, so its leakage is not the cause, and the change was not kept. The code 0 corner
+       at ff_hot (1.41 Hz) meets its row of 2 Hz but misses the plan's 1.2 Hz.
+     - Row hp_code0 (``make test``). Open as hp_code0_budget and hp_spread in the pending list.
+   * - P3
+     - medium
+     - The code sink keeps 47 mV at ss_cold at code 15 with vout at vref - 300 mV, so it runs at about
+       87% of its current and the output segment's conductance falls at the negative peak.
+     - Not fixed yet.
+     - ``pr_block`` at ss_cold. Open as pr_headroom in the pending list. Rows thd (code 0) and settle
+       (code 15) are met at ss_cold.
+   * - P4
+     - low
+     - At code 15 the pair current is the difference of the code tail and the code sink, two mirrors
+       that mismatch.
+     - The code current of a segment was taken down to about 0.3 nA a step before this review, against
+       1.6 nA of fixed tail (design notes).
+     - Rows hp_code15_mismatch, 36.0 Hz at the mean minus three sigma (``make test``), and
+       hp_mismatch_sigma in the pending list.
+   * - P5
+     - low
+     - With its gates at vss the chain is about 60 MOhm, which draws current in power-down if its two
+       ends sit at different voltages.
+     - None needed. In power-down S1 ties the inverting input to vout and S3 ties vout to vref, and S2
+       ties the non-inverting input to vref, so both chains have equal ends.
+     - Row powerdown (stretch), 1.8 nA at ss_hot. Its 126.8 nA at ff_hot is not yet traced to a device.
 
 gmin sensitivity
 ----------------
