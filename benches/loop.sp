@@ -14,10 +14,14 @@ Vloop vout amp dc 0 ac {vprobe}
 Iloop 0 vout dc 0 ac {iprobe}
 
 * running, switches open
-Vpd pd 0 0
-Vpdb pdb 0 {vdd}
-Vfs fs 0 0
-Vfsb fsb 0 {vdd}
+Vpd pdsource 0 0
+Rpd pdsource pd 1k
+Vpdb pdbsource 0 {vdd}
+Rpdb pdbsource pdb 1k
+Vfs fssource 0 0
+Rfs fssource fs 1k
+Vfsb fsbsource 0 {vdd}
+Rfsb fsbsource fsb 1k
 
 .option reltol=1e-5 abstol=1e-16
 

@@ -6,8 +6,10 @@ Cload vout vss 2p
 Vsignal elsource elbase dc 0 ac 1
 
 * running, switches open
-Vpd pd 0 0
-Vfs fs 0 0
+Vpd pdsource 0 0
+Rpd pdsource pd 1k
+Vfs fssource 0 0
+Rfs fssource fs 1k
 
 .option reltol=1e-5 abstol=1e-16
 

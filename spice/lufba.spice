@@ -3,7 +3,7 @@
 .subckt lufba vin vref vout ibias pd fs code0 code1 code2 code3 vdd vss
 
 * input inverters, two in a row for both polarities
-XPDA pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
+XPDA pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3 ; twice the nmos width for even edges, the loads are a few switch gates
 XPDB pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XPDC pdi pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XPDD pdi pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -27,6 +27,10 @@ XC3A c3b code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 XC3B c3b code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XC3C c3i c3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 XC3D c3i c3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* estimated wire loads of the control lines that cross to the core
+CWPD pdi vss 10f
+CWFS fsi vss 10f
 
 * bias, dac and core
 XBIAS ibias pdi ib_tail ib_casc iunit ifix_fb ifix_ref vdd vss lufba_bias
