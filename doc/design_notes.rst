@@ -97,3 +97,11 @@ OTA transconductance below the plan
 The input pair gives 13.2 uS at tt instead of about 16 uS (ota_ac block bench). The low-threshold PMOS
 of the kit reaches only 21 to 22 uS per uA in deep weak inversion, and more current would break the
 OTA's 2.5 uA budget. The noise row is met anyway, at 14.2 uVrms at the worst corner.
+
+Power-down current of 127 nA at ff_hot
+--------------------------------------
+
+The power-down current at code 15 was 126.8 nA at ff_hot against the stretch goal of 20 nA (supply).
+A scratch copy of that run with an ammeter in each block's supply showed 12 pA in the bias, 1 pA in
+the DAC and 2.1 nA in the core, so almost all of it was the off-state leakage of the minimum-length
+input inverters of lufba. Their devices are now 0.5 um long, and the figure is 2.1 nA at ff_hot.

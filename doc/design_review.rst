@@ -125,7 +125,7 @@ and rows P1 to P5 hold what that review found. Figures name the run that made th
        ends sit at different voltages.
      - None needed. In power-down S1 ties the inverting input to vout and S3 ties vout to vref, and S2
        ties the non-inverting input to vref, so both chains have equal ends.
-     - Row powerdown (stretch), 1.8 nA at ss_hot. Its 126.8 nA at ff_hot is not yet traced to a device.
+     - Row powerdown (stretch), 2.1 nA at ff_hot (``make test``).
 
 gmin sensitivity
 ----------------

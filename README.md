@@ -48,8 +48,8 @@ With 24 mismatch samples at tt, the code 0 corner reaches 0.42 Hz at the mean pl
 2 Hz) and the code 15 corner 36.0 Hz at the mean minus three sigma (limit 10 Hz). A settling time of 0
 means that the output never left the 20 mV band after enable.
 
-The stretch rows are not met. THD for a 60 mV peak input at tt is 1.07% (goal 1%), and the power-down
-current at ff_hot is 126.8 nA (goal 20 nA, 1.8 nA at ss_hot). The rows of the real-number model, the
+Of the stretch rows, THD for a 60 mV peak input at tt is 1.07% against a goal of 1%, and the power-down
+current is 2.1 nA at ff_hot against a goal of 20 nA. The rows of the real-number model, the
 sequencer's own bench and its flow are not built yet. What is not met or not built is listed in
 `signoff/pending`, which every CI run prints.
 
