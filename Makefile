@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 BENCHES := ac noise thd supply loop startup settle function
 
-.PHONY: all rtl sim test test-measure signoff pr-bench gmin lock clean
+.PHONY: all rtl sim test test-measure signoff pr-bench settle-mismatch gmin lock clean
 
 all: rtl
 
@@ -29,6 +29,10 @@ signoff: rtl
 # pseudo-resistor block bench at the typical and both extreme corners
 pr-bench:
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/lufba.toml pr_block --corner $$corner || exit 1; done
+
+# settle at code 0 over 24 mismatch samples at tt, longer than CI allows
+settle-mismatch: rtl
+	$(SIGNOFF) sim signoff/lufba.toml settle --corner tt --samples 24 --at code=0
 
 # code 0 corner and settle time with one decade less gmin
 gmin: rtl

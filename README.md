@@ -95,7 +95,8 @@ signoff/:
 
     make test
 
-Other targets are `make pr-bench` (pseudo-resistor block bench at tt, ss_cold and ff_hot) and `make gmin`
+Other targets are `make pr-bench` (pseudo-resistor block bench at tt, ss_cold and ff_hot),
+`make settle-mismatch` (settle at code 0 over 24 mismatch samples at tt) and `make gmin`
 (the code 0 corner and the settle time with gmin lowered from 1e-15 to 1e-16 S).
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 (with d_cosim),
