@@ -2,12 +2,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here wrdata.tcl]
 source [file join $here thd.tcl]
 
-if {$argc != 4} {
-    puts stderr "usage: tone_post.tcl FILE F0 CYCLES INPUT_AMPLITUDE"
-    exit 2
-}
-lassign $argv path f0 cycles input
-if {[catch {
+wrdata::post {FILE F0 CYCLES INPUT_AMPLITUDE} {
+    lassign $argv path f0 cycles input
     if {![string is double -strict $input] || !($input > 0)} {
         error "bad input amplitude: $input"
     }
@@ -16,9 +12,5 @@ if {[catch {
     if {!($output > 0)} {
         error "no tone at $f0 Hz"
     }
-    set result [expr {20.0 * log10($output / $input)}]
-} message]} {
-    puts stderr "tone_post: $message"
-    exit 1
+    list gain_db [expr {20.0 * log10($output / $input)}]
 }
-puts [format "gain_db = %.6g" $result]

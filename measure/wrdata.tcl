@@ -80,3 +80,20 @@ proc wrdata::check {times values} {
         set previous $t
     }
 }
+
+# entry of a bench's post script: checks the argument count against usage, runs body at global level,
+# and prints the name value pairs that body returns; prints nothing to stdout on an error
+proc wrdata::post {usage body} {
+    set script [file tail [info script]]
+    if {$::argc != [llength $usage]} {
+        puts stderr "usage: $script $usage"
+        exit 2
+    }
+    if {[catch {uplevel #0 $body} figures]} {
+        puts stderr "[file rootname $script]: $figures"
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
