@@ -1,0 +1,107 @@
+proc draw_fsw {} {
+    set pitch 7.0
+    set left -2.2
+    set right 19.5
+    set bottom -3.4
+    set top 3.4
+
+    set rect {{layer x1 y1 x2 y2} {
+        box ${x1}um ${y1}um ${x2}um ${y2}um
+        paint $layer
+    }}
+    set port {{name layer x1 y1 x2 y2} {
+        box ${x1}um ${y1}um ${x2}um ${y2}um
+        label $name c $layer
+        port make
+    }}
+    set lane {{x y1 y2} {
+        box [expr {$x - 0.2}]um ${y1}um [expr {$x + 0.2}]um ${y2}um
+        paint metal2
+    }}
+    set via {{type half x y} {
+        box [expr {$x - $half}]um [expr {$y - $half}]um [expr {$x + $half}]um [expr {$y + $half}]um
+        paint $type
+    }}
+
+    load lufba_fsw -silent
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8 pmos w 0.42 l 0.5 nf 1 viagt 100
+    set pmos [instance list celldef pmos]
+    select cell pmos
+    delete
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 nmos w 0.42 l 0.5 nf 1 viagb 100
+    set nmos [instance list celldef nmos]
+    select cell nmos
+    delete
+
+    # buses on m3, gates below the devices and out and ref above
+    set buses {
+        fsb -2.0 -1.7 10.2
+        fs -2.8 -1.7 10.2
+        out 2.0 -1.7 19.5
+        ref 2.8 5.3 19.5
+    }
+    set bus_y {}
+    foreach {net y x1 x2} $buses {
+        apply $rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        dict set bus_y $net $y
+    }
+
+    # s1 and s2 are the same drawing, so the junctions on inn and inp match
+    set labelled {}
+    foreach {k name gate_p gate_n drain source} {
+        0 s1 fsb fs inn out
+        1 s2 fsb fs inp ref
+        2 s3 pdb pd out ref
+    } {
+        set x [expr {$k * $pitch}]
+        getcell $pmos child 0 0 parent ${x}um 0um
+        identify ${name}p
+        getcell $nmos child 0 0 parent [expr {$x + 3}]um 0um
+        identify ${name}n
+
+        # sources out to the side lanes, drains joined between the devices
+        apply $rect metal1 [expr {$x - 1.7}] -0.21 [expr {$x - 0.28}] 0.21
+        apply $rect metal1 [expr {$x + 0.28}] -0.21 [expr {$x + 2.72}] 0.21
+        apply $rect metal1 [expr {$x + 3.28}] -0.21 [expr {$x + 4.7}] 0.21
+        foreach lane_x [list [expr {$x - 1.5}] [expr {$x + 1.5}] [expr {$x + 4.5}]] {
+            apply $via via1 0.13 $lane_x 0
+        }
+        foreach lane_x [list [expr {$x - 1.5}] [expr {$x + 4.5}]] {
+            apply $lane $lane_x -0.2 3.0
+            apply $via via2 0.14 $lane_x [dict get $bus_y $source]
+        }
+        if {[dict exists $bus_y $drain]} {
+            apply $lane [expr {$x + 1.5}] -0.2 3.0
+            apply $via via2 0.14 [expr {$x + 1.5}] [dict get $bus_y $drain]
+        } else {
+            apply $lane [expr {$x + 1.5}] -0.2 $top
+            apply $port $drain metal2 [expr {$x + 1.3}] [expr {$top - 0.4}] [expr {$x + 1.7}] $top
+        }
+
+        # gates from the lower contacts straight down, the pads grown to hold a via1
+        foreach {dx net pad_top pad_bottom} [list 0 $gate_p -0.415 -0.695 3 $gate_n -0.37 -0.66] {
+            set gate_x [expr {$x + $dx}]
+            apply $rect metal1 [expr {$gate_x - 0.23}] $pad_bottom [expr {$gate_x + 0.23}] $pad_top
+            apply $via via1 0.13 $gate_x [expr {($pad_top + $pad_bottom) / 2}]
+            apply $lane $gate_x $bottom [expr {$pad_top + 0.015}]
+            if {[dict exists $bus_y $net]} {
+                apply $via via2 0.14 $gate_x [dict get $bus_y $net]
+            }
+            if {$net ni $labelled} {
+                apply $port $net metal2 [expr {$gate_x - 0.2}] $bottom [expr {$gate_x + 0.2}] [expr {$bottom + 0.4}]
+                lappend labelled $net
+            }
+        }
+    }
+
+    # supply rails over the guard-ring contacts
+    apply $rect metal1 $left 0.925 $right 1.155
+    apply $rect metal1 $left -1.11 $right -0.88
+
+    # ports
+    apply $port vdd metal1 $left 0.925 [expr {$left + 0.4}] 1.155
+    apply $port vss metal1 $left -1.11 [expr {$left + 0.4}] -0.88
+    apply $port out metal3 [expr {$right - 0.4}] 1.8 $right 2.2
+    apply $port ref metal3 [expr {$right - 0.4}] 2.6 $right 3.0
+}
