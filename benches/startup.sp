@@ -1,6 +1,6 @@
 lufba bias start-up after power-down is released, time until every bias branch is within 10% of its settled current
 .param code=0 offset=0.3
-.param tenable=100u
+.param tdown=10u tenable=300u
 .include benches/fixture.spice
 Vsignal elsource elbase 0
 
@@ -17,10 +17,10 @@ Vcoderef icode_ref coderef_dac 0
 XCORE vin vref vout ib_tail ib_casc icode_fb icode_ref ifix_fb ifix_ref fs fsb pd pdb vdd vss lufba_core
 Cload vout vss 2p
 
-* power-down released at tenable, fast settle held
-Vpd pdsource 0 pwl(0 {vdd} {tenable} {vdd} {tenable + 10n} 0)
+* running at the operating point, which converges there, then powered down until tenable, fast settle held
+Vpd pdsource 0 pwl(0 0 {tdown} 0 {tdown + 10n} {vdd} {tenable} {vdd} {tenable + 10n} 0)
 Rpd pdsource pd 1k
-Vpdb pdbsource 0 pwl(0 0 {tenable} 0 {tenable + 10n} {vdd})
+Vpdb pdbsource 0 pwl(0 {vdd} {tdown} {vdd} {tdown + 10n} 0 {tenable} 0 {tenable + 10n} {vdd})
 Rpdb pdbsource pdb 1k
 Vfs fssource 0 {vdd}
 Rfs fssource fs 1k
@@ -32,7 +32,7 @@ Rfsb fsbsource fsb 1k
 .control
 set num_threads=1
 save i(Vtail) i(Vcasc) i(Vunit) i(Vfixfb) i(Vfixref) i(Vcodefb) i(Vcoderef) i(Vdd)
-tran 0.5u 600u 0 2u
+tran 0.5u 800u 0 2u
 wrdata startup.txt i(Vtail) i(Vcasc) i(Vunit) i(Vfixfb) i(Vfixref) i(Vcodefb) i(Vcoderef) i(Vdd)
 .endc
 .end

@@ -6,8 +6,8 @@ X1 vin vref vout ibias pd fs code0 code1 code2 code3 vdd vss lufba
 Cload vout vss 2p
 Vsignal elsource elbase dc 0 sin(0 {vpk} 10 {tstart})
 
-* power-down, then fast settle released as the tone starts
-Vpd pdsource 0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
+* running from the start so the operating point converges, fast settle released as the tone starts
+Vpd pdsource 0 0
 Rpd pdsource pd 1k
 Vfs fssource 0 pwl(0 {vdd} {tstart} {vdd} {tstart + 10n} 0)
 Rfs fssource fs 1k

@@ -1,15 +1,16 @@
 Pseudo-resistor
 ===============
 
-``lufba_pr`` replaces the follower-and-pair drive of the first plan. It is a chain of eight equal
-segments between its ends ``a`` and ``b``. Each segment has its own gate, set from its own two end
-nodes, so each sees one eighth of the voltage across the chain (37.5 mV at a 300 mV swing).
+``lufba_pr`` is a chain of eight equal segments between its ends ``a`` and ``b``. Each segment has its
+own gate, set from its own two end nodes, so each sees one eighth of the voltage across the chain
+(37.5 mV at a 300 mV swing). Every PMOS of the block, resistor and drive alike, sits in one n-well on
+vdd.
 
 Segment
 -------
 
-A segment contains these parts, all PMOS of the kit's low-threshold type (pfet_01v8_lvt) unless named
-otherwise.
+A segment contains these parts. The two unit devices are low-threshold PMOS (pfet_01v8_lvt): the
+small unit is 0.5/4 um and the large unit 1/8 um, both with the same aspect ratio.
 
 .. list-table::
    :header-rows: 1
@@ -18,38 +19,56 @@ otherwise.
      - Devices
      - Function
    * - Resistor
-     - two halves in series, each two 0.42/20 um devices in series, wells on the halves' common node
+     - eight large units in series, gates on g
      - conducts between the end nodes
    * - Averaging pair
-     - two 2/8 um devices, gates on the two end nodes, sources and wells on a common node y, drains to
-       vss
-     - y sits one gate-source voltage above the average (a soft minimum) of the end nodes; the two
-       devices are the source followers of the end nodes into one shared tail
+     - three small units on each end node, sources on a common node y, drains to vss
+     - y sits one gate-source voltage above the average (a soft minimum) of the end nodes, and the
+       pair's devices are the source followers of the end nodes into one shared tail
    * - Tail
-     - regular PMOS sources from vdd into y, a fixed part of about 1.6 nA and a code part of about
+     - regular PMOS stacks from vdd into y, a fixed part of about 1.2 nA and a code part of about
        0.3 nA for each code step
      - biases the pair and supplies the diodes
-   * - Diodes
-     - two 1/3 um diode-connected devices in series from y down to the gate node g, each with its well
-       on its own source
-     - take the gate two gate-source voltages below y
+   * - Upper diode
+     - eight small units in parallel from y down to m
+     - matches the pair
+   * - Lower diode
+     - eight large units in parallel from m down to g
+     - matches the resistor
    * - Code sink
-     - regular NMOS from g to vss, equal to the code part of the tail
+     - regular NMOS stack from g to vss, equal to the code part of the tail
      - draws the diode current
    * - Reset
      - a small NMOS from g to vss, on in power-down
      - turns every segment fully on, so that the inner nodes follow the shorted ends
 
-The resistor's drive is therefore the sum of two diode gate-source voltages less one pair gate-source
-voltage. It contains exactly one low-threshold PMOS threshold, which cancels against the resistor
-devices' own, and the segment current at small signal goes as the square of the diode current over the
-pair current, times a ratio of sizes. The diode current is the code current, so the conductance goes
-as (code + 1) squared while the pair current stays fixed.
+Drive
+-----
 
-Separate PMOS followers in front of the pair were not used, because at ss_cold (1.62 V, 0 C) with an end
-node at vref + 300 mV (1.11 V) two stacked low-threshold gate-source voltages of about 0.3 V and 0.1 V for
-the tail source do not fit. NMOS followers would bring an NMOS threshold and a body effect that does
-not cancel.
+All wells are on vdd, so in weak inversion every device is described by the body-referenced law
+I = Is exp((Vbg - Vt0) / (n UT)) exp(-Vbs / UT) with a common body. The pair and the upper diode are
+the same unit, so their two relations fix m below the average of the end nodes by exactly
+n UT ln(Id / Ip), whatever the thresholds, the body effect or the common level. The lower diode and the
+resistor are the other unit and share the gate g, so the resistor's forward current is the diode
+current times exp((Vm - Vavg) / UT). The result is
+
+    I_F = Id (Id / Ip)^n
+
+times a ratio of unit counts. It holds at any common level of the segment, so the conductance does
+not move with the signal, and it contains no threshold. The diode current Id is the code current, so
+the corner goes as (code + 1) to the power n + 1 (about 2.3) while the pair current Ip stays fixed.
+
+The wells on vdd are what make the drive work at the kit's fs corner. There the low-threshold PMOS is
+so fast that a device with its well on its source conducts tens of picoamperes with no gate drive, the
+diodes sit at a few millivolts and leave saturation, and the gate cannot rise far enough above the
+chain. With the wells on vdd the body effect adds about 0.2 V to every gate-source voltage at 1.98 V,
+which keeps the diodes and the pair in weak-inversion saturation at fs_hot. Near vdd, where headroom
+is short at the slow corners, the body effect fades, so the tail keeps about the headroom that the
+first circuit had.
+
+The averaging pair and the upper diode use the small unit because the pair's gate-to-well capacitance
+loads the chain. With the well on vdd that capacitance goes to AC ground, and with the large unit it
+gave a 0.7 dB rise of the gain between 1 and 30 Hz. The small unit keeps the rise to about 0.25 dB.
 
 Biasing
 -------
@@ -61,42 +80,16 @@ units in series, and two units feed an NMOS diode that sets the code sinks. Ever
 repeated unit devices. In power-down the tail gates are pulled to vdd, the sink reference to vss and
 every g to vss.
 
-Measured figures
-----------------
+Limits of the drive
+-------------------
 
-The block bench ``pr_block`` (``make pr-bench``) and the whole amplifier (``make test``) give these
-figures on the schematic.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - High-pass corner of the amplifier, code 0 (Hz), ac
-     - 0.30
-     - 0.15
-     - 0.22
-     - 1.41
-   * - High-pass corner of the amplifier, code 15 (Hz), ac
-     - 61.6
-     - 41.5
-     - 43.3
-     - 97.7
-   * - Large-signal over small-signal conductance at +300 mV, code 0, pr_block
-     - 1.14
-     - 1.18
-     -
-     - 1.10
-   * - Least tail headroom, code 0 (V), pr_block
-     - 0.32
-     - 0.086
-     -
-     - 0.59
-   * - Least code-sink headroom, code 15 (V), pr_block
-     - 0.23
-     - 0.047
-     -
-     - 0.49
+The segment's gate must sit below the chain by the resistor's gate-source voltage, which for code 15
+at ss_cold or sf_cold is over 0.45 V, and the pair's common node must sit above the chain by the
+pair's gate-source voltage, which is about 0.45 V at the same corners. With vout at vref - 300 mV
+(0.51 V at 1.62 V) the code sink below g has almost no voltage left, and with vout at vref + 300 mV the
+tail above y keeps less than 0.1 V. Between the fast hot and the slow cold corners each of these
+gate-source voltages moves by about 0.45 V at a fixed current, while the two together may use only
+0.82 V at 1.62 V, so no sizing of this family reaches 0.1 V on every source at those corners. A starved
+code sink at the lower peak lowers the conductance there, and a starved tail at the upper peak raises
+it. At code 0 the resistor carries a few percent of the feedback current at 10 Hz, so the effect on
+THD is small.
