@@ -62,8 +62,4 @@ XC3T xp vref sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 XC4A xp vref sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 XC4B xp vref sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
-* estimated wire loads, the inputs run across the capacitor array
-CWN xn vss 25f
-CWP xp vss 25f
-CWO vout vss 30f
 .ends lufba_network
