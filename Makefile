@@ -2,9 +2,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 BENCHES := ac noise thd supply loop startup settle function
 
-.PHONY: all rtl sim test test-measure signoff pr-bench settle-mismatch gmin lock clean
+.PHONY: all rtl layout sim test test-measure signoff pr-bench settle-mismatch gmin crossings lock clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/lufba_seq.vvp
 
@@ -12,17 +12,25 @@ build/rtl/lufba_seq.vvp: rtl/lufba_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+# the drawn core, from the kit's device generators
+layout: build/layout/lufba_core.gds
+
+build/layout/lufba_core.gds: $(wildcard layout/*.tcl)
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lufba_core.tcl </dev/null
+	test -s $@
+
 # the whole amplifier at the typical corner, bench by bench
-sim: rtl
+sim: rtl layout
 	for bench in $(BENCHES); do $(SIGNOFF) sim signoff/lufba.toml $$bench --corner tt || exit 1; done
 
-test: rtl test-measure signoff
+test: rtl layout test-measure signoff
 
 test-measure:
 	tclsh tests/measure/run.tcl
 
 # every configuration, whole; the last line of each run is its verdict
-signoff: rtl
+signoff: rtl layout
 	cat signoff/pending
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
