@@ -46,6 +46,21 @@ settle-mismatch: rtl
 gmin: rtl
 	tclsh scripts/gmin.tcl
 
+# shortest block benches and the ac bench at the crossings that the ranges allow, once, outside CI;
+# each corner's figures land in build/crossings/CORNER.log, failures too
+CROSSINGS := fs_low_hot sf_cold fs_cold sf_hot ff_low_hot ff_cold ss_high_hot
+CROSSING_BENCHES := pr_block ota_ac bias_dc idac_dc fsw_leak ac
+
+crossings: rtl layout
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	    ( for bench in $(CROSSING_BENCHES); do \
+	        $(SIGNOFF) sim signoff/crossings/lufba_crossings.toml $$bench --corner $$corner --samples 0 \
+	            --out build/crossings/$$corner.$$bench || echo "crossings: $$bench failed at $$corner"; \
+	      done ) > build/crossings/$$corner.log 2>&1 & \
+	done; wait
+	grep -h "failed at" build/crossings/*.log || true
+
 lock:
 	$(SIGNOFF) lock
 

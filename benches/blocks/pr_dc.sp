@@ -23,9 +23,12 @@ foreach code 0 15
   meas dc in10 find ib when vd=-0.01
   meas dc ip300 find ib when vd=0.3
   meas dc in300 find ib when vd=-0.3
+  meas dc i0 find ib when vd=0
+
+  * the current at zero volts is junction leakage of the chain, taken out of the large-signal ratios
   let g0 = (ip10 - in10) / 0.02
-  let ratio_pos = ip300 / 0.3 / g0
-  let ratio_neg = -in300 / 0.3 / g0
+  let ratio_pos = (ip300 - i0) / 0.3 / g0
+  let ratio_neg = (i0 - in300) / 0.3 / g0
   let fhp = g0 / (2 * pi * 1e-12)
   echo "g0_code$code = $&g0"
   echo "fhp_code$code = $&fhp"
