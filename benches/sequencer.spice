@@ -3,7 +3,7 @@ Rclock clocksource clock 1k
 Cclock clock 0 5f
 
 * reset pulse, which must start high so the flops see a falling edge
-Vreset resetsource 0 pwl(0 {vdd} 1u {vdd} 1.02u 0 3u 0 3.02u {vdd})
+Vreset resetsource 0 pwl(0 {vdd} 20u {vdd} 20.02u 0 40u 0 40.02u {vdd})
 Rreset resetsource reset 1k
 Creset reset 0 5f
 Renable enablesource enable 10k

@@ -5,8 +5,8 @@ X1 vin vref vout ibias pd fs code0 code1 code2 code3 vdd vss lufba
 Cload vout vss 2p
 Vsignal elsource elbase 0
 
-* running from a short fast settle, then power-down from 20 ms
-Vpd pdsource 0 pwl(0 {vdd} 10u {vdd} 10.01u 0 20m 0 20.00001m {vdd})
+* running from the start, where the operating point converges, with a short fast settle, then power-down from 20 ms
+Vpd pdsource 0 pwl(0 0 20m 0 20.00001m {vdd})
 Rpd pdsource pd 1k
 Vfs fssource 0 pwl(0 {vdd} 600u {vdd} 600.01u 0 20m 0 20.00001m {vdd})
 Rfs fssource fs 1k

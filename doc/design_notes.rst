@@ -105,3 +105,50 @@ The power-down current at code 15 was 126.8 nA at ff_hot against the stretch goa
 A scratch copy of that run with an ammeter in each block's supply showed 12 pA in the bias, 1 pA in
 the DAC and 2.1 nA in the core, so almost all of it was the off-state leakage of the minimum-length
 input inverters of lufba. Their devices are now 0.5 um long, and the figure is 2.1 nA at ff_hot.
+
+Pseudo-resistor drive collapses at fs_hot
+-----------------------------------------
+
+At fs_hot (fs, 1.98 V, 70 C) the code 0 corner was 5.98 Hz against 2 Hz, and the input noise 21.3 uVrms
+against 20 (ac and noise). In the kit's fs corner a low-threshold PMOS with its well on its source
+conducts 45 pA in a 0.42/20 um device with no gate drive at all (scratch operating point). The pair's
+common node sat 46 mV above the chain and each diode had 12 mV, so the diodes were far out of
+saturation and the gate could not rise more than 22 mV above the chain, where about 70 mV was needed.
+No sizing with the wells on the sources fixes it, because the pair's gate-source voltage moves by about
+0.45 V between fs_hot and sf_cold at a fixed current, and the tail at sf_cold leaves no room to raise it.
+Every PMOS of the block now has its well on vdd. The body-referenced weak-inversion law keeps the
+drive exact with a common body, and the body effect adds about 0.2 V to each gate-source voltage at
+fs_hot, where there is room, and little near vdd at the slow corners, where there is none. Code 0 is
+now 0.80 Hz at fs_hot (ac).
+
+Threshold bins differ between the resistor and the drive
+--------------------------------------------------------
+
+With the wells on vdd and the first sizes (0.42/20 um resistor, 2/8 um pair, 1/3 um diodes), widening
+the diodes by two moved their voltage by 14 mV where 27 mV was expected, and the corner spread over
+corners stayed at three times (pr_block, scratch copies). The kit bins its models on width and length,
+and the narrow 0.42 um devices sit in another bin from the 1 and 2 um devices, with a threshold that
+moves differently between corners. The resistor, the lower diode and the pair were redrawn from one
+1/8 um unit, and code 0 then lay within 1.2 times over thirteen corners and crossings.
+
+Gain rise from the pair's gate-to-well capacitance
+--------------------------------------------------
+
+With the pair of three 1/8 um units a side and its well on vdd, the ac bench reported 20.68 dB at tt
+against 19.96 dB at 1 kHz, a rise of 0.7 dB between 1 and 30 Hz. In weak inversion most of a gate's
+capacitance is to the well, which is now AC ground, so every inner node of the chain carries about
+0.1 pF to ground and the chain acts as a distributed RC line near the high-pass corner. Removing the
+resistor's junction areas in a scratch copy changed nothing, and one pair unit a side lowered the rise
+to 0.3 dB. The pair and the upper diode, which must match each other, now use a 0.5/4 um unit of the
+same aspect ratio, while the lower diode and the resistor keep the 1/8 um unit. The rise is now about
+0.25 dB (gain row, 20.20 to 20.34 dB).
+
+Operating point of thd and startup only by the transient fallback
+-----------------------------------------------------------------
+
+At ss_cold both benches started in power-down, where the pseudo-resistors' tail and diode nodes are
+held only by femtoampere leakage, and ngspice's gmin and source stepping failed at gmin 1e-15 S
+(run logs). More iterations and steps did not help. Both benches now start running, where the
+operating point converges, and the startup bench powers down for 290 us before the enable that it
+measures, by which time every bias branch is below 0.1 nA (startup at ss_cold). The figures moved from
+104.21 to 103.67 us (startup, ss_cold) and from 0.067 to 0.069% (thd, ss_cold).

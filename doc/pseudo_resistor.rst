@@ -47,16 +47,20 @@ Drive
 
 All wells are on vdd, so in weak inversion every device is described by the body-referenced law
 I = Is exp((Vbg - Vt0) / (n UT)) exp(-Vbs / UT) with a common body. The pair and the upper diode are
-the same unit, so their two relations fix m below the average of the end nodes by exactly
-n UT ln(Id / Ip), whatever the thresholds, the body effect or the common level. The lower diode and the
-resistor are the other unit and share the gate g, so the resistor's forward current is the diode
-current times exp((Vm - Vavg) / UT). The result is
+the same unit, so their two relations fix m against the average of the end nodes at
+Vavg - Vm = n UT ln(Id / Ip) plus a constant set by the unit counts, whatever the thresholds, the body
+effect or the common level. At low codes Id is below Ip and m lies above the average. The lower diode
+and the resistor are the other unit and share the gate g, so the resistor's forward current is the
+diode current times exp((Vavg - Vm) / UT). The result is
 
-    I_F = Id (Id / Ip)^n
+    I_F = K Id (Id / Ip)^n
 
-times a ratio of unit counts. It holds at any common level of the segment, so the conductance does
-not move with the signal, and it contains no threshold. The diode current Id is the code current, so
-the corner goes as (code + 1) to the power n + 1 (about 2.3) while the pair current Ip stays fixed.
+where K = (1/64) (3/4)^n comes from the unit counts (eight resistor units in series, eight lower and
+eight upper diode units, three pair units a side). It holds at any common level of the segment, so
+the conductance does not move with the common level, and it contains no threshold. It does move with
+the voltage across a segment, through sinh(v / 2 UT) and the pair's soft minimum, which is why the chain
+has eight segments. The diode current Id is the code current, so the corner goes as (code + 1) to the
+power n + 1 (about 2.3) while the pair current Ip stays fixed.
 
 The wells on vdd are what make the drive work at the kit's fs corner. There the low-threshold PMOS is
 so fast that a device with its well on its source conducts tens of picoamperes with no gate drive, the

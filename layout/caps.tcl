@@ -18,15 +18,6 @@ proc draw_caps {} {
         dummy metal4 {6.5 -2.0 8.71 2.0}
     }
 
-    set rect {{layer x1 y1 x2 y2} {
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        paint $layer
-    }}
-    set port {{name layer x1 y1 x2 y2} {
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        label $name c $layer
-        port make
-    }}
 
     load lufba_caps -silent
     box values 0 0 0 0
@@ -67,7 +58,7 @@ proc draw_caps {} {
             foreach {side layer area} $straps {
                 if {[set $side]} {
                     lassign $area x1 y1 x2 y2
-                    apply $rect $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+                    paint_box $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
                 }
             }
         }
@@ -83,13 +74,13 @@ proc draw_caps {} {
     set last_y [expr {($rows - 1) * $pitch_y}]
 
     # vss ring, m3 where the top-plate trunks cross and m4 where the bottom-plate trunks cross
-    apply $rect metal3 $left $bottom [expr {$left + $side_x}] $top
-    apply $rect metal3 [expr {$right - $side_x}] $bottom $right $top
-    apply $rect metal4 $left $bottom $right [expr {$bottom + $side_y}]
-    apply $rect metal4 $left [expr {$top - $side_y}] $right $top
+    paint_box metal3 $left $bottom [expr {$left + $side_x}] $top
+    paint_box metal3 [expr {$right - $side_x}] $bottom $right $top
+    paint_box metal4 $left $bottom $right [expr {$bottom + $side_y}]
+    paint_box metal4 $left [expr {$top - $side_y}] $right $top
     foreach x [list $left [expr {$right - $side_x}]] {
         foreach y [list $bottom [expr {$top - $side_y}]] {
-            apply $rect via3 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x + $side_x - 0.1}] [expr {$y + $side_y - 0.1}]
+            paint_box via3 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x + $side_x - 0.1}] [expr {$y + $side_y - 0.1}]
         }
     }
 
@@ -98,20 +89,20 @@ proc draw_caps {} {
     set vref_y [expr {$top + 2.4}]
     for {set c 0} {$c < $columns} {incr c} {
         set x [expr {$c * $pitch_x}]
-        apply $rect metal3 [expr {$x + [lindex $trunk_left 0]}] -2 [expr {$x + [lindex $trunk_left 1]}] [expr {$vref_y + 1}]
+        paint_box metal3 [expr {$x + [lindex $trunk_left 0]}] -2 [expr {$x + [lindex $trunk_left 1]}] [expr {$vref_y + 1}]
         if {$c == $columns / 2} {
             continue
         }
-        apply $rect metal3 [expr {$x + [lindex $trunk_right 0]}] $vin_y [expr {$x + [lindex $trunk_right 1]}] [expr {$last_y + 2}]
+        paint_box metal3 [expr {$x + [lindex $trunk_right 0]}] $vin_y [expr {$x + [lindex $trunk_right 1]}] [expr {$last_y + 2}]
     }
-    apply $rect metal3 [lindex $trunk_right 0] $vin_y [expr {$last_x + [lindex $trunk_right 1]}] [expr {$vin_y + 1}]
-    apply $rect metal3 [lindex $trunk_left 0] $vref_y [expr {$last_x + [lindex $trunk_left 1]}] [expr {$vref_y + 1}]
+    paint_box metal3 [lindex $trunk_right 0] $vin_y [expr {$last_x + [lindex $trunk_right 1]}] [expr {$vin_y + 1}]
+    paint_box metal3 [lindex $trunk_left 0] $vref_y [expr {$last_x + [lindex $trunk_left 1]}] [expr {$vref_y + 1}]
 
     # vout hops onto m4 over the vin bus
     set vout_x [expr {$columns / 2 * $pitch_x + [lindex $trunk_right 0]}]
-    apply $rect metal3 $vout_x [expr {$bottom - 1.6}] [expr {$vout_x + 1}] [expr {$rows / 2 * $pitch_y + 2}]
-    apply $rect via3 $vout_x [expr {$bottom - 1.6}] [expr {$vout_x + 1}] [expr {$bottom - 0.6}]
-    apply $rect metal4 $vout_x $vin_y [expr {$vout_x + 1}] [expr {$bottom - 0.6}]
+    paint_box metal3 $vout_x [expr {$bottom - 1.6}] [expr {$vout_x + 1}] [expr {$rows / 2 * $pitch_y + 2}]
+    paint_box via3 $vout_x [expr {$bottom - 1.6}] [expr {$vout_x + 1}] [expr {$bottom - 0.6}]
+    paint_box metal4 $vout_x $vin_y [expr {$vout_x + 1}] [expr {$bottom - 0.6}]
 
     # top-plate trunks, xn gathered on the left and brought back along the lowest row
     set xn_x [expr {$left - 1.9}]
@@ -119,19 +110,19 @@ proc draw_caps {} {
     for {set r 0} {$r < $rows} {incr r} {
         set y [expr {$r * $pitch_y}]
         set xn_end [expr {$r == 0 ? $xp_x + 1 : $last_x + 1.77}]
-        apply $rect metal4 $xn_x [expr {$y + [lindex $trunk_below 0]}] $xn_end [expr {$y + [lindex $trunk_below 1]}]
-        apply $rect metal4 -3.23 [expr {$y + [lindex $trunk_above 0]}] [expr {$xp_x + 1}] [expr {$y + [lindex $trunk_above 1]}]
+        paint_box metal4 $xn_x [expr {$y + [lindex $trunk_below 0]}] $xn_end [expr {$y + [lindex $trunk_below 1]}]
+        paint_box metal4 -3.23 [expr {$y + [lindex $trunk_above 0]}] [expr {$xp_x + 1}] [expr {$y + [lindex $trunk_above 1]}]
     }
-    apply $rect metal4 $xn_x [lindex $trunk_below 0] [expr {$xn_x + 1}] [expr {$last_y + [lindex $trunk_below 1]}]
-    apply $rect metal4 $xp_x [lindex $trunk_above 0] [expr {$xp_x + 1}] [expr {$last_y + [lindex $trunk_above 1]}]
+    paint_box metal4 $xn_x [lindex $trunk_below 0] [expr {$xn_x + 1}] [expr {$last_y + [lindex $trunk_below 1]}]
+    paint_box metal4 $xp_x [lindex $trunk_above 0] [expr {$xp_x + 1}] [expr {$last_y + [lindex $trunk_above 1]}]
 
     # ports
     set mid_y [expr {$last_y / 2}]
-    apply $rect metal3 $xn_x [expr {$mid_y - 0.5}] $left [expr {$mid_y + 0.5}]
-    apply $port xn metal4 $xp_x [lindex $trunk_below 0] [expr {$xp_x + 1}] [lindex $trunk_below 1]
-    apply $port xp metal4 $xp_x [lindex $trunk_above 0] [expr {$xp_x + 1}] [lindex $trunk_above 1]
-    apply $port vin metal3 [lindex $trunk_right 0] $vin_y [lindex $trunk_right 1] [expr {$vin_y + 1}]
-    apply $port vout metal4 $vout_x $vin_y [expr {$vout_x + 1}] [expr {$vin_y + 1}]
-    apply $port vref metal3 [lindex $trunk_left 0] $vref_y [lindex $trunk_left 1] [expr {$vref_y + 1}]
-    apply $port vss metal3 $xn_x [expr {$mid_y - 0.5}] [expr {$xn_x + 1}] [expr {$mid_y + 0.5}]
+    paint_box metal3 $xn_x [expr {$mid_y - 0.5}] $left [expr {$mid_y + 0.5}]
+    label_port xn c metal4 $xp_x [lindex $trunk_below 0] [expr {$xp_x + 1}] [lindex $trunk_below 1]
+    label_port xp c metal4 $xp_x [lindex $trunk_above 0] [expr {$xp_x + 1}] [lindex $trunk_above 1]
+    label_port vin c metal3 [lindex $trunk_right 0] $vin_y [lindex $trunk_right 1] [expr {$vin_y + 1}]
+    label_port vout c metal4 $vout_x $vin_y [expr {$vout_x + 1}] [expr {$vin_y + 1}]
+    label_port vref c metal3 [lindex $trunk_left 0] $vref_y [lindex $trunk_left 1] [expr {$vref_y + 1}]
+    label_port vss c metal3 $xn_x [expr {$mid_y - 0.5}] [expr {$xn_x + 1}] [expr {$mid_y + 0.5}]
 }

@@ -5,15 +5,6 @@ proc draw_fsw {} {
     set bottom -3.4
     set top 3.4
 
-    set rect {{layer x1 y1 x2 y2} {
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        paint $layer
-    }}
-    set port {{name layer x1 y1 x2 y2} {
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        label $name c $layer
-        port make
-    }}
     set lane {{x y1 y2} {
         box [expr {$x - 0.2}]um ${y1}um [expr {$x + 0.2}]um ${y2}um
         paint metal2
@@ -43,7 +34,7 @@ proc draw_fsw {} {
     }
     set bus_y {}
     foreach {net y x1 x2} $buses {
-        apply $rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        paint_box metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
         dict set bus_y $net $y
     }
 
@@ -61,9 +52,9 @@ proc draw_fsw {} {
         identify ${name}n
 
         # sources out to the side lanes, drains joined between the devices
-        apply $rect metal1 [expr {$x - 1.7}] -0.21 [expr {$x - 0.28}] 0.21
-        apply $rect metal1 [expr {$x + 0.28}] -0.21 [expr {$x + 2.72}] 0.21
-        apply $rect metal1 [expr {$x + 3.28}] -0.21 [expr {$x + 4.7}] 0.21
+        paint_box metal1 [expr {$x - 1.7}] -0.21 [expr {$x - 0.28}] 0.21
+        paint_box metal1 [expr {$x + 0.28}] -0.21 [expr {$x + 2.72}] 0.21
+        paint_box metal1 [expr {$x + 3.28}] -0.21 [expr {$x + 4.7}] 0.21
         foreach lane_x [list [expr {$x - 1.5}] [expr {$x + 1.5}] [expr {$x + 4.5}]] {
             apply $via via1 0.13 $lane_x 0
         }
@@ -76,32 +67,32 @@ proc draw_fsw {} {
             apply $via via2 0.14 [expr {$x + 1.5}] [dict get $bus_y $drain]
         } else {
             apply $lane [expr {$x + 1.5}] -0.2 $top
-            apply $port $drain metal2 [expr {$x + 1.3}] [expr {$top - 0.4}] [expr {$x + 1.7}] $top
+            label_port $drain c metal2 [expr {$x + 1.3}] [expr {$top - 0.4}] [expr {$x + 1.7}] $top
         }
 
         # gates from the lower contacts straight down, the pads grown to hold a via1
         foreach {dx net pad_top pad_bottom} [list 0 $gate_p -0.415 -0.695 3 $gate_n -0.37 -0.66] {
             set gate_x [expr {$x + $dx}]
-            apply $rect metal1 [expr {$gate_x - 0.23}] $pad_bottom [expr {$gate_x + 0.23}] $pad_top
+            paint_box metal1 [expr {$gate_x - 0.23}] $pad_bottom [expr {$gate_x + 0.23}] $pad_top
             apply $via via1 0.13 $gate_x [expr {($pad_top + $pad_bottom) / 2}]
             apply $lane $gate_x $bottom [expr {$pad_top + 0.015}]
             if {[dict exists $bus_y $net]} {
                 apply $via via2 0.14 $gate_x [dict get $bus_y $net]
             }
             if {$net ni $labelled} {
-                apply $port $net metal2 [expr {$gate_x - 0.2}] $bottom [expr {$gate_x + 0.2}] [expr {$bottom + 0.4}]
+                label_port $net c metal2 [expr {$gate_x - 0.2}] $bottom [expr {$gate_x + 0.2}] [expr {$bottom + 0.4}]
                 lappend labelled $net
             }
         }
     }
 
     # supply rails over the guard-ring contacts
-    apply $rect metal1 $left 0.925 $right 1.155
-    apply $rect metal1 $left -1.11 $right -0.88
+    paint_box metal1 $left 0.925 $right 1.155
+    paint_box metal1 $left -1.11 $right -0.88
 
     # ports
-    apply $port vdd metal1 $left 0.925 [expr {$left + 0.4}] 1.155
-    apply $port vss metal1 $left -1.11 [expr {$left + 0.4}] -0.88
-    apply $port out metal3 [expr {$right - 0.4}] 1.8 $right 2.2
-    apply $port ref metal3 [expr {$right - 0.4}] 2.6 $right 3.0
+    label_port vdd c metal1 $left 0.925 [expr {$left + 0.4}] 1.155
+    label_port vss c metal1 $left -1.11 [expr {$left + 0.4}] -0.88
+    label_port out c metal3 [expr {$right - 0.4}] 1.8 $right 2.2
+    label_port ref c metal3 [expr {$right - 0.4}] 2.6 $right 3.0
 }

@@ -1,4 +1,4 @@
-foreach block {ota caps fsw pr} {
+foreach block {shapes ota caps fsw pr} {
     source layout/$block.tcl
 }
 draw_ota
@@ -6,18 +6,12 @@ draw_caps
 draw_fsw
 draw_pr
 
-proc core_paint {layer x0 y0 x1 y1} {
-    box values {*}[lmap v [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
-        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]] {format %.3fum $v}]
-    paint $layer
-}
-
 # a path of horizontal and vertical segments through the points
 proc core_wire {layer width points} {
     set half [expr {$width / 2.0}]
     foreach {x0 y0} [lrange $points 0 end-2] {x1 y1} [lrange $points 2 end] {
         if {$x1 eq ""} break
-        core_paint $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+        paint_box $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
             [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
     }
 }
@@ -28,27 +22,26 @@ proc core_stack {x y low high} {
     for {set level $low} {$level < $high} {incr level} {
         lassign [dict get $cuts $level] cut half pad
         foreach metal [list metal$level metal[expr {$level + 1}]] {
-            core_paint $metal [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+            paint_box $metal [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
         }
-        core_paint $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        paint_box $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 }
 
 # substrate tap strip along y, with its contacts carried up to metal2
 proc core_tap {x y0 y1} {
-    core_paint psubdiff [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
-    core_paint psubdiffcont [expr {$x - 0.085}] [expr {$y0 + 0.2}] [expr {$x + 0.085}] [expr {$y1 - 0.2}]
-    core_paint locali [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
-    core_paint viali [expr {$x - 0.085}] [expr {$y0 + 0.3}] [expr {$x + 0.085}] [expr {$y1 - 0.3}]
-    core_paint metal1 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
-    core_paint via1 [expr {$x - 0.13}] [expr {$y0 + 0.3}] [expr {$x + 0.13}] [expr {$y1 - 0.3}]
-    core_paint metal2 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+    paint_box psubdiff [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+    paint_box psubdiffcont [expr {$x - 0.085}] [expr {$y0 + 0.2}] [expr {$x + 0.085}] [expr {$y1 - 0.2}]
+    paint_box locali [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+    paint_box viali [expr {$x - 0.085}] [expr {$y0 + 0.3}] [expr {$x + 0.085}] [expr {$y1 - 0.3}]
+    paint_box metal1 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+    paint_box via1 [expr {$x - 0.13}] [expr {$y0 + 0.3}] [expr {$x + 0.13}] [expr {$y1 - 0.3}]
+    paint_box metal2 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
 }
 
 proc core_port {name layer x0 y0 x1 y1} {
-    core_paint $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
+    paint_box $layer $x0 $y0 $x1 $y1
+    label_port $name c $layer $x0 $y0 $x1 $y1
 }
 
 load lufba_core -silent
@@ -107,13 +100,13 @@ core_wire metal3 0.6 {367.3 66.9 367.3 -33.6 119.9 -33.6}
 core_wire metal4 1.0 {119.9 -31.9 119.9 -33.6}
 
 # grow both metals around the array's vout via3, which has no margin of its own
-core_paint metal4 119.35 -32.4 120.45 -29.55
-core_paint metal3 119.35 -30.65 120.45 -29.55
+paint_box metal4 119.35 -32.4 120.45 -29.55
+paint_box metal3 119.35 -30.65 120.45 -29.55
 core_stack 119.9 -33.6 3 4
 core_wire metal3 0.6 [list 170.0 -33.6 170.0 $chain]
 core_stack 170.0 $chain 2 3
 core_wire metal2 0.32 [list 170.0 $chain 171.2 $chain]
-core_paint metal3 367.3 14.51 374.0 15.11
+paint_box metal3 367.3 14.51 374.0 15.11
 core_stack 367.3 66.9 3 4
 core_wire metal4 0.6 {367.3 66.9 263.4 66.9}
 core_stack 263.4 66.9 3 4
@@ -129,7 +122,7 @@ core_stack -15.7 $chain 2 4
 core_wire metal2 0.32 [list -15.7 $chain -14.8 $chain]
 
 # vin
-core_paint metal3 -40.0 -32.4 9.9 -31.4
+paint_box metal3 -40.0 -32.4 9.9 -31.4
 
 # switch controls
 core_wire metal2 0.4 {268.6 59.2 272.0 59.2 272.0 92.2}
@@ -154,8 +147,8 @@ core_stack 270.6 42.2 2 3
 core_wire metal3 0.6 {270.6 42.2 270.6 92.1}
 core_wire metal1 0.23 {266.395 43.2 266.395 42.2}
 core_stack 266.395 42.2 1 2
-core_paint metal4 160.0 -35.0 254.4 -34.4
-core_paint metal4 258.4 -35.0 354.0 -34.4
+paint_box metal4 160.0 -35.0 254.4 -34.4
+paint_box metal4 258.4 -35.0 354.0 -34.4
 core_wire metal2 0.4 {168.0 -34.7 168.0 -74.6}
 core_stack 168.0 -34.7 2 4
 core_stack 168.0 -74.6 1 2
@@ -165,24 +158,24 @@ core_stack 353.7 -74.6 1 4
 # array vss ring
 # tap strips under the ring's right side and along its left strap, since the ring has no tap of its own
 core_tap 251.9 -27.0 87.0
-core_paint via2 251.76 -26.7 252.04 86.7
+paint_box via2 251.76 -26.7 252.04 86.7
 core_wire metal3 1.0 {-34.5 30.0 -36.5 30.0}
 core_stack -36.5 30.0 2 3
-core_paint metal2 -37.0 -75.0 -36.0 30.5
+paint_box metal2 -37.0 -75.0 -36.0 30.5
 core_tap -36.5 -73.0 29.0
-core_paint metal1 -37.0 -75.0 -15.0 -74.2
+paint_box metal1 -37.0 -75.0 -15.0 -74.2
 core_stack -36.5 -74.6 1 2
 
 # supplies
 core_wire metal1 0.23 {264.36 43.2 264.36 41.3}
-core_paint metal1 165.0 -38.05 171.0 -37.25
-core_paint metal1 165.0 -75.0 171.0 -74.2
-core_paint metal1 351.0 -38.05 370.0 -37.25
-core_paint metal1 351.0 -75.0 372.0 -74.2
-core_paint metal1 364.98 40.59 370.0 41.59
-core_paint metal1 364.98 -29.3 372.0 -28.3
-core_paint metal2 369.0 -38.05 370.0 41.59
-core_paint metal2 371.0 -75.0 372.0 -28.3
+paint_box metal1 165.0 -38.05 171.0 -37.25
+paint_box metal1 165.0 -75.0 171.0 -74.2
+paint_box metal1 351.0 -38.05 370.0 -37.25
+paint_box metal1 351.0 -75.0 372.0 -74.2
+paint_box metal1 364.98 40.59 370.0 41.59
+paint_box metal1 364.98 -29.3 372.0 -28.3
+paint_box metal2 369.0 -38.05 370.0 41.59
+paint_box metal2 371.0 -75.0 372.0 -28.3
 foreach {x y} {369.5 41.09 369.5 -37.65 371.5 -28.8 371.5 -74.6} {
     core_stack $x $y 1 2
 }

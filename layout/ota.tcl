@@ -1,18 +1,7 @@
-proc ota_paint {layer x0 y0 x1 y1} {
-    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
-    paint $layer
-}
-
 proc ota_via {x y} {
-    ota_paint metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    ota_paint metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    ota_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc ota_port {net position layer x0 y0 x1 y1} {
-    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
-    label $net $position $layer
-    port make
+    paint_box metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    paint_box metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc ota_units {pattern units} {
@@ -163,37 +152,37 @@ proc draw_ota {} {
                 foreach sx $sources {
                     set edge [expr {$sx < 0 ? -$hw : $hw}]
                     if {$source eq $ring} {
-                        ota_paint locali [expr {$cx + min($sx, $edge)}] [expr {$cy - 0.15}] \
+                        paint_box locali [expr {$cx + min($sx, $edge)}] [expr {$cy - 0.15}] \
                             [expr {$cx + max($sx, $edge)}] [expr {$cy + 0.15}]
                     } else {
                         lappend stubs [list $r up $source [expr {$cx + $sx}] $cy]
                     }
                 }
                 if {$drain eq $ring} {
-                    ota_paint locali [expr {$cx + $drain_x}] [expr {$cy - 0.15}] [expr {$cx + $hw}] [expr {$cy + 0.15}]
+                    paint_box locali [expr {$cx + $drain_x}] [expr {$cy - 0.15}] [expr {$cx + $hw}] [expr {$cy + 0.15}]
                 } elseif {$l < 0.3} {
                     # short devices: the drain via steps out of the gate via's way, and the
                     # unused lower gate contact gets enough metal for the minimum area
-                    ota_paint metal1 [expr {$cx - 0.16}] [expr {$cy - $w / 2.0 - 0.48}] [expr {$cx + 0.16}] [expr {$cy - $w / 2.0 - 0.16}]
-                    ota_paint metal1 [expr {$cx + $drain_x}] [expr {$cy - 0.16}] [expr {$cx + 0.5}] [expr {$cy + 0.16}]
+                    paint_box metal1 [expr {$cx - 0.16}] [expr {$cy - $w / 2.0 - 0.48}] [expr {$cx + 0.16}] [expr {$cy - $w / 2.0 - 0.16}]
+                    paint_box metal1 [expr {$cx + $drain_x}] [expr {$cy - 0.16}] [expr {$cx + 0.5}] [expr {$cy + 0.16}]
                     lappend stubs [list $r up $drain [expr {$cx + 0.5}] $cy]
                 } else {
                     lappend stubs [list $r up $drain [expr {$cx + $drain_x}] $cy]
                 }
                 if {$gate eq $ring} {
-                    ota_paint locali [expr {$cx - 0.085}] [expr {$cy + $w / 2.0 + 0.32}] [expr {$cx + 0.085}] $top
+                    paint_box locali [expr {$cx - 0.085}] [expr {$cy + $w / 2.0 + 0.32}] [expr {$cx + 0.085}] $top
                 } elseif {$side eq "up"} {
                     lappend stubs [list $r up $gate $cx [expr {$cy + $w / 2.0 + 0.32}]]
                 } else {
                     set gy [expr {$cy - $w / 2.0 - 0.32}]
-                    ota_paint metal1 [expr {$cx - $p / 2 - 0.23}] [expr {$gy - 0.115}] \
+                    paint_box metal1 [expr {$cx - $p / 2 - 0.23}] [expr {$gy - 0.115}] \
                         [expr {$cx + $p / 2 + 0.23}] [expr {$gy + 0.115}]
                     lappend stubs [list $r down $gate $cx $gy]
                 }
                 set x [expr {$x + 2 * $hw}]
             }
-            ota_paint metal1 [expr {$left - 0.16}] [expr {$top - 0.115}] [expr {$x + 0.16}] [expr {$top + 0.115}]
-            ota_paint viali [expr {$left + 0.2}] [expr {$top - 0.085}] [expr {$x - 0.2}] [expr {$top + 0.085}]
+            paint_box metal1 [expr {$left - 0.16}] [expr {$top - 0.115}] [expr {$x + 0.16}] [expr {$top + 0.115}]
+            paint_box viali [expr {$left + 0.2}] [expr {$top - 0.085}] [expr {$x - 0.2}] [expr {$top + 0.085}]
             lappend stubs [list $r up $ring $left $top]
 
             # p+ ring around the input pair well, tied to vss
@@ -204,14 +193,14 @@ proc draw_ota {} {
                 set y1 [expr {$top + 0.735}]
                 foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0 + 0.17}] $x0 [expr {$y1 - 0.17}] $x1 $y1 \
                         $x0 $y0 [expr {$x0 + 0.17}] $y1 [expr {$x1 - 0.17}] $y0 $x1 $y1] {
-                    ota_paint psubdiff $a $b $c $d
-                    ota_paint locali $a $b $c $d
+                    paint_box psubdiff $a $b $c $d
+                    paint_box locali $a $b $c $d
                     set along [expr {$c - $a > $d - $b ? 0.5 : 0}]
                     set across [expr {0.5 - $along}]
-                    ota_paint psubdiffcont [expr {$a + $along}] [expr {$b + $across}] [expr {$c - $along}] [expr {$d - $across}]
+                    paint_box psubdiffcont [expr {$a + $along}] [expr {$b + $across}] [expr {$c - $along}] [expr {$d - $across}]
                 }
                 set tap_y [expr {$top - 1.0}]
-                ota_paint viali [expr {$x1 - 0.17}] [expr {$tap_y - 0.085}] $x1 [expr {$tap_y + 0.085}]
+                paint_box viali [expr {$x1 - 0.17}] [expr {$tap_y - 0.085}] $x1 [expr {$tap_y + 0.085}]
                 lappend stubs [list $r up vss [expr {$x1 - 0.085}] $tap_y]
             }
             set x [expr {$x + 2.0}]
@@ -242,7 +231,7 @@ proc draw_ota {} {
     foreach stub $stubs {
         lassign $stub r side net x y
         set ty [dict get $track_y $r $side $net]
-        ota_paint metal2 [expr {$x - 0.16}] [expr {min($y, $ty) - 0.16}] [expr {$x + 0.16}] [expr {max($y, $ty) + 0.16}]
+        paint_box metal2 [expr {$x - 0.16}] [expr {min($y, $ty) - 0.16}] [expr {$x + 0.16}] [expr {max($y, $ty) + 0.16}]
         ota_via $x $y
         ota_via $x $ty
         set key [list $r $side $net]
@@ -262,41 +251,41 @@ proc draw_ota {} {
         if {$net in {inp inn}} {
             set x0 0.35
             ota_via $x0 $ty
-            ota_paint metal2 0 [expr {$ty - 0.16}] $x0 [expr {$ty + 0.16}]
-            ota_port $net w metal2 0 [expr {$ty - 0.16}] 0.32 [expr {$ty + 0.16}]
+            paint_box metal2 0 [expr {$ty - 0.16}] $x0 [expr {$ty + 0.16}]
+            label_port $net w metal2 0 [expr {$ty - 0.16}] 0.32 [expr {$ty + 0.16}]
         }
-        ota_paint metal1 [expr {$x0 - 0.16}] [expr {$ty - 0.16}] [expr {$x1 + 0.16}] [expr {$ty + 0.16}]
+        paint_box metal1 [expr {$x0 - 0.16}] [expr {$ty - 0.16}] [expr {$x1 + 0.16}] [expr {$ty + 0.16}]
     }
 
     # rails, trunks and ports
     set vdd_top [expr {$vdd_rail + 1.0}]
-    ota_paint metal1 0 0 $width 1.0
-    ota_paint metal1 0 $vdd_rail $width $vdd_top
+    paint_box metal1 0 0 $width 1.0
+    paint_box metal1 0 $vdd_rail $width $vdd_top
     dict lappend reach vdd [expr {$vdd_rail + 0.5}]
     dict lappend reach vss 0.5
     foreach net {ib_tail ib_casc pd} {dict lappend reach $net 0.16}
     dict for {net x} $trunks {
         set ys [lsort -real [dict get $reach $net]]
-        ota_paint metal2 [expr {$x - 0.16}] [expr {[lindex $ys 0] - 0.16}] [expr {$x + 0.16}] [expr {[lindex $ys end] + 0.16}]
+        paint_box metal2 [expr {$x - 0.16}] [expr {[lindex $ys 0] - 0.16}] [expr {$x + 0.16}] [expr {[lindex $ys end] + 0.16}]
         if {$net in {vdd vss}} {
             ota_via $x [lindex $ys [expr {$net eq "vdd" ? "end" : 0}]]
         }
         if {$net in {ib_tail ib_casc pd}} {
-            ota_port $net s metal2 [expr {$x - 0.16}] 0 [expr {$x + 0.16}] 0.32
+            label_port $net s metal2 [expr {$x - 0.16}] 0 [expr {$x + 0.16}] 0.32
         }
         if {$net eq "out"} {
             set oy [lindex $ys 0]
-            ota_paint metal2 $x [expr {$oy - 0.16}] $width [expr {$oy + 0.16}]
-            ota_port out e metal2 [expr {$width - 0.32}] [expr {$oy - 0.16}] $width [expr {$oy + 0.16}]
+            paint_box metal2 $x [expr {$oy - 0.16}] $width [expr {$oy + 0.16}]
+            label_port out e metal2 [expr {$width - 0.32}] [expr {$oy - 0.16}] $width [expr {$oy + 0.16}]
         }
     }
-    ota_port vss s metal1 0 0 $width 1.0
-    ota_port vdd n metal1 0 $vdd_rail $width $vdd_top
+    label_port vss s metal1 0 0 $width 1.0
+    label_port vdd n metal1 0 $vdd_rail $width $vdd_top
     set index 0
     foreach net {inp inn out ib_tail ib_casc pd vdd vss} {
         port $net index [incr index]
     }
 
     # one well for the vdd pmos rows
-    ota_paint nwell 1.235 [expr {$nwell_bottom - 0.265}] [expr {$nwell_right + 0.265}] [expr {[dict get $tops 0] + 0.265}]
+    paint_box nwell 1.235 [expr {$nwell_bottom - 0.265}] [expr {$nwell_right + 0.265}] [expr {[dict get $tops 0] + 0.265}]
 }

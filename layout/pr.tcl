@@ -1,26 +1,21 @@
-proc pr_paint {layer x0 y0 x1 y1} {
-    box values {*}[lmap v [list $x0 $y0 $x1 $y1] {format %.3fum $v}]
-    paint $layer
-}
-
 proc pr_via {x y {cut via1}} {
     lassign [dict get {via1 {0.13 0.16 metal1 metal2} via2 {0.14 0.2 metal2 metal3}} $cut] half pad lower upper
     foreach layer [list $lower $upper] {
-        pr_paint $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+        paint_box $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     }
-    pr_paint $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    paint_box $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # a vertical metal2 column with a via at each point, reaching on to the ends
 proc pr_column {x points {ends {}}} {
     foreach y $points {pr_via $x $y}
     set span [lsort -real [concat $points $ends]]
-    pr_paint metal2 [expr {$x - 0.16}] [expr {[lindex $span 0] - 0.16}] [expr {$x + 0.16}] [expr {[lindex $span end] + 0.16}]
+    paint_box metal2 [expr {$x - 0.16}] [expr {[lindex $span 0] - 0.16}] [expr {$x + 0.16}] [expr {[lindex $span end] + 0.16}]
 }
 
 # metal1 from a strip at xs to a column at xt
 proc pr_jog {xs y xt} {
-    pr_paint metal1 [expr {min($xs, $xt - 0.16)}] [expr {$y - 0.16}] [expr {max($xs, $xt + 0.16)}] [expr {$y + 0.16}]
+    paint_box metal1 [expr {min($xs, $xt - 0.16)}] [expr {$y - 0.16}] [expr {max($xs, $xt + 0.16)}] [expr {$y + 0.16}]
 }
 
 # no guard ring: every unit sits in the block's shared well or substrate, tapped along the rails
@@ -35,23 +30,23 @@ proc pr_unit {model args} {
 
 # a well tap up to the top tap, so that every p-diffusion is within the latch-up distance
 proc pr_well_tap {x well_bottom top} {
-    foreach layer {nsubdiff locali} {pr_paint $layer $x [expr {$well_bottom + 0.3}] [expr {$x + 0.17}] [expr {$top - 0.4}]}
-    pr_paint nsubdiffcont $x [expr {$well_bottom + 0.6}] [expr {$x + 0.17}] [expr {$top - 0.7}]
+    foreach layer {nsubdiff locali} {paint_box $layer $x [expr {$well_bottom + 0.3}] [expr {$x + 0.17}] [expr {$top - 0.4}]}
+    paint_box nsubdiffcont $x [expr {$well_bottom + 0.6}] [expr {$x + 0.17}] [expr {$top - 0.7}]
 }
 
 # rails with their taps, the shared well and the pd bus
 proc pr_frame {x0 x1 well_bottom top pd_y} {
-    pr_paint metal1 $x0 0 $x1 0.8
-    pr_paint metal1 $x0 [expr {$top - 0.8}] $x1 $top
+    paint_box metal1 $x0 0 $x1 0.8
+    paint_box metal1 $x0 [expr {$top - 0.8}] $x1 $top
     foreach {diff cont y} [list psubdiff psubdiffcont 0.4 nsubdiff nsubdiffcont [expr {$top - 0.4}]] {
-        pr_paint $diff [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
-        pr_paint locali [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
-        pr_paint $cont [expr {$x0 + 0.6}] [expr {$y - 0.085}] [expr {$x1 - 0.6}] [expr {$y + 0.085}]
-        pr_paint viali [expr {$x0 + 0.6}] [expr {$y - 0.085}] [expr {$x1 - 0.6}] [expr {$y + 0.085}]
+        paint_box $diff [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+        paint_box locali [expr {$x0 + 0.3}] [expr {$y - 0.085}] [expr {$x1 - 0.3}] [expr {$y + 0.085}]
+        paint_box $cont [expr {$x0 + 0.6}] [expr {$y - 0.085}] [expr {$x1 - 0.6}] [expr {$y + 0.085}]
+        paint_box viali [expr {$x0 + 0.6}] [expr {$y - 0.085}] [expr {$x1 - 0.6}] [expr {$y + 0.085}]
     }
-    pr_paint nwell $x0 $well_bottom $x1 $top
+    paint_box nwell $x0 $well_bottom $x1 $top
     pr_well_tap [expr {$x0 + 0.3}] $well_bottom $top
-    pr_paint metal3 $x0 [expr {$pd_y - 0.2}] $x1 [expr {$pd_y + 0.2}]
+    paint_box metal3 $x0 [expr {$pd_y - 0.2}] $x1 [expr {$pd_y + 0.2}]
 }
 
 proc draw_pr {} {
@@ -91,38 +86,38 @@ proc draw_pr {} {
     getcell $ns child 0 0 parent [expr {$xc + 5.0}]um ${xrst_y}um
 
     # gate lines: the tail and sink lines run through every segment as the bias buses
-    foreach y [lrange $rows 0 3] {pr_paint metal1 0 [expr {$y + 0.525}] $width [expr {$y + 0.755}]}
-    foreach y $sink {pr_paint metal1 0 [expr {$y + 0.505}] $width [expr {$y + 0.735}]}
+    foreach y [lrange $rows 0 3] {paint_box metal1 0 [expr {$y + 0.525}] $width [expr {$y + 0.755}]}
+    foreach y $sink {paint_box metal1 0 [expr {$y + 0.505}] $width [expr {$y + 0.735}]}
     foreach y [lrange $rows 4 end] {
-        pr_paint metal1 [expr {$xc - 8.125}] [expr {$y + 0.525}] [expr {$xc + 8.125}] [expr {$y + 0.755}]
+        paint_box metal1 [expr {$xc - 8.125}] [expr {$y + 0.525}] [expr {$xc + 8.125}] [expr {$y + 0.755}]
     }
 
     # lower diodes: drains up to the gate line, sources down to the m line
     foreach r {4 5 10 11} {
         set y [lindex $rows $r]
-        pr_paint metal1 [expr {$xc - 0.115}] [expr {$y + 0.32}] [expr {$xc + 0.115}] [expr {$y + 0.525}]
-        pr_paint metal1 [expr {$xc - 8.405}] [expr {$y - 1.15}] [expr {$xc + 8.405}] [expr {$y - 0.83}]
+        paint_box metal1 [expr {$xc - 0.115}] [expr {$y + 0.32}] [expr {$xc + 0.115}] [expr {$y + 0.525}]
+        paint_box metal1 [expr {$xc - 8.405}] [expr {$y - 1.15}] [expr {$xc + 8.405}] [expr {$y - 0.83}]
         foreach dx {-8.29 8.29} {
-            pr_paint metal1 [expr {$xc + $dx - 0.115}] [expr {$y - 0.83}] [expr {$xc + $dx + 0.115}] [expr {$y - 0.68}]
+            paint_box metal1 [expr {$xc + $dx - 0.115}] [expr {$y - 0.83}] [expr {$xc + $dx + 0.115}] [expr {$y - 0.68}]
         }
     }
 
     # pair rows: sources down to the y line, upper diodes tied at their gates
     foreach y $pair last {0 0 0 1} {
-        pr_paint metal1 [expr {$xc - 9.56}] [expr {$y - 0.9}] [expr {$xc + 8.695}] [expr {$y - 0.58}]
+        paint_box metal1 [expr {$xc - 9.56}] [expr {$y - 0.9}] [expr {$xc + 8.695}] [expr {$y - 0.58}]
         set bridges [expr {$last ? {-4.29 4.29} : {4.29}}]
         foreach dx [concat {-8.58 0 8.58} [expr {$last ? -4.29 : {}}]] {
-            pr_paint metal1 [expr {$xc + $dx - 0.115}] [expr {$y - 0.58}] [expr {$xc + $dx + 0.115}] [expr {$y - 0.43}]
+            paint_box metal1 [expr {$xc + $dx - 0.115}] [expr {$y - 0.58}] [expr {$xc + $dx + 0.115}] [expr {$y - 0.43}]
         }
         foreach dx $bridges {
-            pr_paint metal1 [expr {$xc + $dx - 0.3}] [expr {$y + 0.275}] [expr {$xc + $dx + 0.3}] [expr {$y + 0.505}]
-            pr_paint metal1 [expr {$xc + $dx - 0.115}] [expr {$y + 0.07}] [expr {$xc + $dx + 0.115}] [expr {$y + 0.275}]
+            paint_box metal1 [expr {$xc + $dx - 0.3}] [expr {$y + 0.275}] [expr {$xc + $dx + 0.3}] [expr {$y + 0.505}]
+            paint_box metal1 [expr {$xc + $dx - 0.115}] [expr {$y + 0.07}] [expr {$xc + $dx + 0.115}] [expr {$y + 0.275}]
         }
     }
 
     # chain crossing: left node to the left edge, right node to the right edge
-    pr_paint metal1 0 [expr {$chain_y - 0.16}] [expr {$xc - 6.24}] [expr {$chain_y + 0.16}]
-    pr_paint metal1 [expr {$xc - 2.66}] [expr {$chain_y - 0.16}] $width [expr {$chain_y + 0.16}]
+    paint_box metal1 0 [expr {$chain_y - 0.16}] [expr {$xc - 6.24}] [expr {$chain_y + 0.16}]
+    paint_box metal1 [expr {$xc - 2.66}] [expr {$chain_y - 0.16}] $width [expr {$chain_y + 0.16}]
 
     # strips out to the columns
     set jogs [list -8.29 $s1 -10.0 -8.29 $s2 -9.4 -8.29 $s3 -9.4 -8.29 $s4 -10.0 \
@@ -130,8 +125,8 @@ proc draw_pr {} {
         4.605 [expr {$xrst_y + 0.155}] 4.0]
     foreach y [lrange $pair 0 2] {lappend jogs -4.29 [expr {$y - 0.18}] -5.3}
     foreach {dx y column} $jogs {pr_jog [expr {$xc + $dx}] $y [expr {$xc + $column}]}
-    pr_paint metal1 [expr {$xc + 3.84}] 0.8 [expr {$xc + 4.16}] [expr {$xrst_y + 0.155}]
-    pr_paint metal1 [expr {$xc + 8.175}] 0.8 [expr {$xc + 8.405}] [expr {[lindex $sink 1] - 0.655}]
+    paint_box metal1 [expr {$xc + 3.84}] 0.8 [expr {$xc + 4.16}] [expr {$xrst_y + 0.155}]
+    paint_box metal1 [expr {$xc + 8.175}] 0.8 [expr {$xc + 8.405}] [expr {[lindex $sink 1] - 0.655}]
 
     # columns
     set pads [lmap y $pair {expr {$y + 0.39}}]
@@ -158,8 +153,8 @@ proc draw_pr {} {
     set head_well 8.9
     set right [expr {$width * 9}]
     pr_frame 0 $width $head_well $top $pd_y
-    pr_paint metal1 0 0 $right 0.8
-    pr_paint metal1 0 [expr {$top - 0.8}] $right $top
+    paint_box metal1 0 0 $right 0.8
+    paint_box metal1 0 [expr {$top - 0.8}] $right $top
     pr_well_tap [expr {$right - 0.47}] 5.8 $top
     for {set s 1} {$s <= 8} {incr s} {
         getcell lufba_pr_segment child 0 0 parent [expr {$s * $width}]um 0um
@@ -170,20 +165,20 @@ proc draw_pr {} {
         pr_jog [expr {$xh - 8.29}] [expr {$y - 0.18}] [expr {$xh - 10.0}]
         pr_jog [expr {$xh + 8.29}] [expr {$y - 0.18}] [expr {$xh + 9.0}]
     }
-    foreach y [lrange $rows 0 3] {pr_paint metal1 0 [expr {$y + 0.525}] $width [expr {$y + 0.755}]}
+    foreach y [lrange $rows 0 3] {paint_box metal1 0 [expr {$y + 0.525}] $width [expr {$y + 0.755}]}
     foreach y [lrange $rows 4 9] {
-        pr_paint metal1 [expr {$xh - 8.125}] [expr {$y + 0.525}] [expr {$xh + 8.125}] [expr {$y + 0.755}]
+        paint_box metal1 [expr {$xh - 8.125}] [expr {$y + 0.525}] [expr {$xh + 8.125}] [expr {$y + 0.755}]
     }
     foreach y [lrange $rows 0 8] {
-        pr_paint metal1 [expr {$xh - 0.115}] [expr {$y + 0.32}] [expr {$xh + 0.115}] [expr {$y + 0.525}]
+        paint_box metal1 [expr {$xh - 0.115}] [expr {$y + 0.32}] [expr {$xh + 0.115}] [expr {$y + 0.525}]
     }
 
     # sink reference on the first sink line, the second joins at the vncode column
     set snk_y [lindex $sink 0]
     getcell $nl8 child 0 0 parent ${xh}um ${snk_y}um
-    pr_paint metal1 0 [expr {$snk_y + 0.505}] $width [expr {$snk_y + 0.735}]
-    pr_paint metal1 [expr {$xh - 0.16}] [expr {[lindex $sink 1] + 0.505}] $width [expr {[lindex $sink 1] + 0.735}]
-    pr_paint metal1 [expr {$xh - 0.115}] [expr {$snk_y + 0.345}] [expr {$xh + 0.115}] [expr {$snk_y + 0.505}]
+    paint_box metal1 0 [expr {$snk_y + 0.505}] $width [expr {$snk_y + 0.735}]
+    paint_box metal1 [expr {$xh - 0.16}] [expr {[lindex $sink 1] + 0.505}] $width [expr {[lindex $sink 1] + 0.735}]
+    paint_box metal1 [expr {$xh - 0.115}] [expr {$snk_y + 0.345}] [expr {$xh + 0.115}] [expr {$snk_y + 0.505}]
     pr_jog [expr {$xh - 8.29}] $k1 [expr {$xh - 9.4}]
     pr_jog [expr {$xh + 8.29}] $k1 [expr {$xh + 9.0}]
 
@@ -197,17 +192,17 @@ proc draw_pr {} {
     getcell $ps child 0 0 parent [expr {$xh + 3.605}]um ${pmos_y}um
     getcell $ns child 0 0 parent [expr {$xh - 7.0}]um ${pdn_y}um
     getcell $ns child 0 0 parent [expr {$xh - 0.395}]um ${snko_y}um
-    pr_paint metal1 [expr {$xh - 7.51}] [expr {$vdd_y - 0.16}] [expr {$xh + 9.16}] [expr {$vdd_y + 0.16}]
+    paint_box metal1 [expr {$xh - 7.51}] [expr {$vdd_y - 0.16}] [expr {$xh + 9.16}] [expr {$vdd_y + 0.16}]
     foreach dx {-7.395 -3.21 3.21} {
-        pr_paint metal1 [expr {$xh + $dx - 0.115}] [expr {$pmos_y + 0.39}] [expr {$xh + $dx + 0.115}] [expr {$vdd_y - 0.16}]
+        paint_box metal1 [expr {$xh + $dx - 0.115}] [expr {$pmos_y + 0.39}] [expr {$xh + $dx + 0.115}] [expr {$vdd_y - 0.16}]
     }
-    pr_paint metal1 [expr {$xh - 6.765}] [expr {$pmos_y - 1.02}] [expr {$xh + 3.835}] [expr {$pmos_y - 0.7}]
+    paint_box metal1 [expr {$xh - 6.765}] [expr {$pmos_y - 1.02}] [expr {$xh + 3.835}] [expr {$pmos_y - 0.7}]
     foreach dx {-3.605 3.605} {
-        pr_paint metal1 [expr {$xh + $dx - 0.23}] [expr {$pmos_y - 0.7}] [expr {$xh + $dx + 0.23}] [expr {$pmos_y - 0.465}]
+        paint_box metal1 [expr {$xh + $dx - 0.23}] [expr {$pmos_y - 0.7}] [expr {$xh + $dx + 0.23}] [expr {$pmos_y - 0.465}]
     }
-    pr_paint metal1 [expr {$xh - 8.06}] [expr {$pmos_y - 0.465}] [expr {$xh - 6.77}] [expr {$pmos_y - 0.235}]
-    pr_paint metal1 [expr {$xh - 8.06}] [expr {$pdn_y - 0.445}] [expr {$xh - 6.77}] [expr {$pdn_y - 0.215}]
-    pr_paint metal1 [expr {$xh - 8.06}] [expr {$snko_y - 0.445}] [expr {$xh - 0.165}] [expr {$snko_y - 0.215}]
+    paint_box metal1 [expr {$xh - 8.06}] [expr {$pmos_y - 0.465}] [expr {$xh - 6.77}] [expr {$pmos_y - 0.235}]
+    paint_box metal1 [expr {$xh - 8.06}] [expr {$pdn_y - 0.445}] [expr {$xh - 6.77}] [expr {$pdn_y - 0.215}]
+    paint_box metal1 [expr {$xh - 8.06}] [expr {$snko_y - 0.445}] [expr {$xh - 0.165}] [expr {$snko_y - 0.215}]
     pr_jog [expr {$xh - 7.395}] [expr {$pdn_y + 0.155}] [expr {$xh - 9.4}]
     pr_jog [expr {$xh - 0.79}] [expr {$snko_y + 0.155}] [expr {$xh - 9.4}]
 
@@ -226,11 +221,11 @@ proc draw_pr {} {
     pr_column [expr {$xh + 9.0}] [list $k1 0.4]
 
     # ports
-    pr_paint metal1 0 [expr {$chain_y - 0.16}] $width [expr {$chain_y + 0.16}]
+    paint_box metal1 0 [expr {$chain_y - 0.16}] $width [expr {$chain_y + 0.16}]
     pr_via 0.4 $chain_y
     pr_via [expr {$right - 0.4}] $chain_y
-    pr_paint metal2 0 [expr {$chain_y - 0.16}] 0.56 [expr {$chain_y + 0.16}]
-    pr_paint metal2 [expr {$right - 0.56}] [expr {$chain_y - 0.16}] $right [expr {$chain_y + 0.16}]
+    paint_box metal2 0 [expr {$chain_y - 0.16}] 0.56 [expr {$chain_y + 0.16}]
+    paint_box metal2 [expr {$right - 0.56}] [expr {$chain_y - 0.16}] $right [expr {$chain_y + 0.16}]
     set ports [list \
         a w metal2 [list 0 [expr {$chain_y - 0.16}] 0.32 [expr {$chain_y + 0.16}]] \
         b e metal2 [list [expr {$right - 0.32}] [expr {$chain_y - 0.16}] $right [expr {$chain_y + 0.16}]] \

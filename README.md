@@ -5,7 +5,9 @@ The electrode couples through C1 (10 pF) into the inverting input of a folded-ca
 closes the loop, so the midband gain is C1/C2 (20 dB). A segmented pseudo-resistor across C2 sets the DC
 level and the high-pass corner. Each of its eight segments has its own gate, driven by a low-threshold
 PMOS pair whose common source follows the average of the segment's two end nodes, so the resistance
-holds as the signal swings. A 4-bit current DAC programs the corner, which goes as (code + 1) squared.
+holds as the signal swings. Every PMOS of the pseudo-resistor sits in a well on vdd, which keeps the
+drive's thresholds and body effect cancelled and its devices saturated from the slow cold to the fast
+hot corners. A 4-bit current DAC programs the corner, which goes as about (code + 1) to the power 2.3.
 The amplifier powers down between acquisition windows, and a sequencer holds fast-settle switches for
 16 cycles of a 32.768 kHz clock after enable, so the output is on its baseline well inside 2 ms.
 
@@ -79,6 +81,13 @@ sequencer's own bench and its flow are not built yet. What is not met or not bui
 | spice/lufba.spice | lufba | core, DAC, bias and the input inverters |
 | rtl/lufba_seq.sv | lufba_seq | two-flop synchroniser, hold counter, pd and fs |
 
+The core (lufba_core) is drawn. layout/lufba_core.tcl places and wires the cells that layout/ota.tcl,
+layout/pr.tcl, layout/caps.tcl and layout/fsw.tcl draw from the kit's Magic device generators, and
+writes build/layout/lufba_core.gds (`make layout`). The OTA's input pair is a common-centroid row with
+dummies inside a guard ring, the 44 capacitor units form one common-centroid array inside a ring of 34
+dummies with every top plate on xn or xp, and PR and PR' are equal cells of eight identical segment
+tiles side by side. The core measures 414 by 170 um (0.070 mm2).
+
 The testbenches are plain ngspice decks under benches/. The sequencer runs in d_cosim under Icarus, and
 its outputs reach the amplifier through sky130_fd_sc_hd__buf_2 cells in transistors. The measurements
 of corner frequency, THD, tone gain, settling and start-up are Tcl procedures under measure/, tested by
@@ -90,21 +99,26 @@ The main job simulates the whole amplifier at the typical corner, bench by bench
 
     make sim
 
-The tests build the sequencer, run the measurement tests and run `signoff run` on every configuration in
-signoff/:
+The tests build the sequencer and the core layout, run the measurement tests and run `signoff run` on
+every configuration in signoff/: lufba.toml (kind models, every row of the specification, with the core
+simulated from its extraction) and lufba_core.toml (kind analog, DRC, LVS and extraction of the drawn
+core and one row on its own block bench):
 
     make test
 
-Other targets are `make pr-bench` (pseudo-resistor block bench at tt, ss_cold and ff_hot),
-`make settle-mismatch` (settle at code 0 over 24 mismatch samples at tt) and `make gmin`
-(the code 0 corner and the settle time with gmin lowered from 1e-15 to 1e-16 S).
+Other targets are `make layout` (the core's GDS in build/layout), `make pr-bench` (pseudo-resistor
+block bench at tt, ss_cold and ff_hot), `make settle-mismatch` (settle at code 0 over 24 mismatch
+samples at tt), `make gmin` (the code 0 corner and the settle time with gmin lowered from 1e-15 to
+1e-16 S) and `make crossings` (each block's shortest bench and the ac bench at the seven corner
+crossings, recorded in doc/crossings.rst).
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 (with d_cosim),
-Icarus Verilog 13, Tcl 8.6 and the sky130A PDK under `$PDK_ROOT`. The last line of a `signoff run` is
+Icarus Verilog 13, Tcl 8.6, Magic and the sky130A PDK under `$PDK_ROOT`. The last line of a `signoff run` is
 its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
 ## Documents
 
 doc/design_review.rst holds the review findings and the run that covers each. doc/design_notes.rst
-holds the design failures met so far, with their causes and fixes.
+holds the design failures met so far, with their causes and fixes. doc/pseudo_resistor.rst describes the
+pseudo-resistor and its drive, and doc/crossings.rst the runs at the corner crossings.
