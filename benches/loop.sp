@@ -4,11 +4,10 @@ lufba loop gain by Tian's method at the OTA output, with the 2 pF load, phase ma
 .include benches/fixture.spice
 Vsignal elsource elbase 0
 
-* the blocks of lufba with the loop opened between the OTA output and vout
+* the blocks of lufba with the loop opened between the core's OTA output amp and vout
 XBIAS ibias pd ib_tail ib_casc iunit ifix_fb ifix_ref vdd vss lufba_bias
 XDAC iunit code0 code1 code2 code3 pd icode_fb icode_ref vdd vss lufba_idac
-XOTA xp xn amp ib_tail ib_casc pd vdd vss lufba_ota
-XNET vin vref vout xn xp icode_fb icode_ref ifix_fb ifix_ref fs fsb pd pdb vdd vss lufba_network
+XCORE vin vref vout amp ib_tail ib_casc icode_fb icode_ref ifix_fb ifix_ref fs fsb pd pdb vdd vss lufba_core
 Cload vout vss 2p
 Vloop vout amp dc 0 ac {vprobe}
 Iloop 0 vout dc 0 ac {iprobe}

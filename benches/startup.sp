@@ -14,7 +14,7 @@ Vfixref ifix_ref fixref_bias 0
 XDAC unit_dac code0 code1 code2 code3 pd codefb_dac coderef_dac vdd vss lufba_idac
 Vcodefb icode_fb codefb_dac 0
 Vcoderef icode_ref coderef_dac 0
-XCORE vin vref vout ib_tail ib_casc icode_fb icode_ref ifix_fb ifix_ref fs fsb pd pdb vdd vss lufba_core
+XCORE vin vref vout vout ib_tail ib_casc icode_fb icode_ref ifix_fb ifix_ref fs fsb pd pdb vdd vss lufba_core
 Cload vout vss 2p
 
 * running at the operating point, which converges there, then powered down until tenable, fast settle held

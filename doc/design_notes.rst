@@ -152,3 +152,13 @@ held only by femtoampere leakage, and ngspice's gmin and source stepping failed 
 operating point converges, and the startup bench powers down for 290 us before the enable that it
 measures, by which time every bias branch is below 0.1 nA (startup at ss_cold). The figures moved from
 104.21 to 103.67 us (startup, ss_cold) and from 0.067 to 0.069% (thd, ss_cold).
+
+Sequencer co-simulation stopped by a time reversal
+--------------------------------------------------
+
+Once the benches simulated the extracted core, the settle run at ss_hot, code 0, offset -300 mV stopped
+at 1.01 us with "time reversal in Icarus Shim VPI" (settle, two repeated runs, the same both times).
+The sequencer's reset edge fell at 1.01 us, while the analog solver was still taking its first steps
+after the operating point, and the solver rejected a step after d_cosim had already advanced, which
+d_cosim cannot undo. The reset pulse of the sequencer harness now falls at 20 us and rises at 40 us,
+in a quiet stretch well before any enable, and the run gives 0.096 ms.

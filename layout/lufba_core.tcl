@@ -93,9 +93,7 @@ core_wire metal4 0.6 {257.5 46.7 261.4 46.7}
 core_stack 261.4 46.7 2 4
 core_wire metal2 0.32 {261.4 46.7 262.2 46.7}
 
-# vout
-core_wire metal2 0.32 {364.8 14.81 367.3 14.81}
-core_stack 367.3 14.81 2 3
+# vout; the OTA output stays apart as the port amp, joined to vout at the next level
 core_wire metal3 0.6 {367.3 66.9 367.3 -33.6 119.9 -33.6}
 core_wire metal4 1.0 {119.9 -31.9 119.9 -33.6}
 
@@ -186,6 +184,7 @@ foreach {name layer x0 y0 x1 y1} {
     vin metal3 -40.0 -32.4 -39.6 -31.4
     vref metal3 240.0 91.4 241.0 92.4
     vout metal3 373.6 14.51 374.0 15.11
+    amp metal2 364.66 14.65 364.98 14.97
     ib_tail metal2 354.82 -77.6 355.14 -77.28
     ib_casc metal2 359.02 -77.6 359.34 -77.28
     icode_fb metal2 336.34 -77.6 336.66 -77.28

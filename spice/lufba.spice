@@ -35,5 +35,5 @@ CWFS fsi vss 10f
 * bias, dac and core
 XBIAS ibias pdi ib_tail ib_casc iunit ifix_fb ifix_ref vdd vss lufba_bias
 XDAC iunit c0i c1i c2i c3i pdi icode_fb icode_ref vdd vss lufba_idac
-XCORE vin vref vout ib_tail ib_casc icode_fb icode_ref ifix_fb ifix_ref fsi fsb pdi pdb vdd vss lufba_core
+XCORE vin vref vout vout ib_tail ib_casc icode_fb icode_ref ifix_fb ifix_ref fsi fsb pdi pdb vdd vss lufba_core
 .ends lufba

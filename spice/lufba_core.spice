@@ -1,5 +1,7 @@
-.subckt lufba_core vin vref vout ib_tail ib_casc icode_fb icode_ref ifix_fb ifix_ref fs fsb pd pdb vdd vss
-XOTA xp xn vout ib_tail ib_casc pd vdd vss lufba_ota
+.subckt lufba_core vin vref vout amp ib_tail ib_casc icode_fb icode_ref ifix_fb ifix_ref fs fsb pd pdb vdd vss
+
+* amp is the OTA output, brought out apart from vout so that a bench can open the loop there; the next level joins them
+XOTA xp xn amp ib_tail ib_casc pd vdd vss lufba_ota
 XNET vin vref vout xn xp icode_fb icode_ref ifix_fb ifix_ref fs fsb pd pdb vdd vss lufba_network
 .ends lufba_core
 

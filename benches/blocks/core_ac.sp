@@ -26,7 +26,7 @@ Rfs fssource fs 1k
 Vfsb fsbsource 0 {vdd}
 Rfsb fsbsource fsb 1k
 
-X1 vin vref vout ib_tail ib_casc icode_fb icode_ref ifix_fb ifix_ref fs fsb pd pdb vdd 0 lufba_core
+X1 vin vref vout vout ib_tail ib_casc icode_fb icode_ref ifix_fb ifix_ref fs fsb pd pdb vdd 0 lufba_core
 Cload vout 0 2p
 
 .option reltol=1e-5 abstol=1e-16
