@@ -162,3 +162,42 @@ The sequencer's reset edge fell at 1.01 us, while the analog solver was still ta
 after the operating point, and the solver rejected a step after d_cosim had already advanced, which
 d_cosim cannot undo. The reset pulse of the sequencer harness now falls at 20 us and rises at 40 us,
 in a quiet stretch well before any enable, and the run gives 0.096 ms.
+
+Headroom of the drive at the slow cold corners
+----------------------------------------------
+
+The plan asks for 0.1 V on every bias source of the drive at ss_cold and sf_cold with vout at vref plus
+and minus 300 mV. These attempts were made, each measured with ``pr_block`` at ss_cold (tail at code 0
+and code sink at codes 0 and 15, with the chain end at the swinging extreme).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drive
+     - Tail (V)
+     - Code sink, code 0 / 15 (V)
+   * - Wells on the sources, first circuit (``make pr-bench``)
+     - 0.086
+     - 0.24 / 0.047
+   * - Wells on vdd, one 1/8 um pair unit a side, four diode units (scratch)
+     - 0.044
+     - 0.050 / 0.008
+   * - Wells on vdd, three 1/8 um pair units a side, eight diode units (scratch)
+     - 0.074
+     - 0.047 / 0.008
+   * - Wells on vdd, three 0.5/4 um pair units a side, as built (``make pr-bench``)
+     - 0.094
+     - 0.042 / 0.008
+   * - Wells on vdd, four 0.5/4 um pair units a side (scratch)
+     - 0.104
+     - about the same
+
+The tail gains only from a lower pair density, which raises the corner, and the code sink does not gain
+at all. The gate must sit below the chain by the resistor's gate-source voltage, which at code 15 and
+0 C is about 0.5 V, so with the chain end at 0.51 V nothing is left for the sink whatever the drive.
+Each gate-source voltage of the drive moves by about 0.45 V between fs_hot and sf_cold at a fixed
+current, and at 1.62 V the tail and the sink together have 0.82 V, so no sizing of this family reaches
+0.1 V on both at the slow cold corners. Four pair units a side would meet the tail budget at ss_cold
+(not at sf_cold, 0.063 V) and were not drawn. A starved sink at the lower peak lowers the conductance
+there, which matters little at code 0, where the resistor carries a few percent of the feedback current
+at 10 Hz. THD at 30 mV is 0.070% at sf_cold (thd, crossings configuration).

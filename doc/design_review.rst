@@ -1,14 +1,20 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor circuit, each time from the
-specification and the plan alone. The table keeps every finding that held, with the case that fails, its
-severity, the fix and the test or run that covers it. Rows R1 to R8 come from the first review and S1 from
-the second. The drive of the pseudo-resistor as built differs from the plan, so its description
-(doc/pseudo_resistor.rst) was reviewed once more, from the specification and that description alone,
-and rows P1 to P5 hold what that review found. Figures name the run that made them. ``make test`` is the whole sign-off run on the schematic,
-``make pr-bench`` runs the pseudo-resistor block bench (``pr_block``) at tt, ss_cold and ff_hot, and
-``make gmin`` repeats the ac and settle benches at tt with gmin lowered to 1e-16 S.
+The plan was reviewed before and during the first transistor circuit, each time from the specification
+and the plan alone, and the landed circuit was then reviewed with runs of its own. The tables keep every
+finding that held, with the case that fails, its severity, the fix and the test or run that covers it.
+Rows R1 to R8 come from the first review of the plan and S1 from the second. Rows P1 to P5 come from a
+review of the first pseudo-resistor's description. Rows L1 to L6 come from the review of the first
+transistor circuit, and rows D1 to D7 from a review of the changed drive (doc/pseudo_resistor.rst),
+read from the specification, the plan and that description alone.
+
+Figures name the run that made them. ``make test`` is the whole sign-off run, with the drawn core
+simulated from its extraction in every bench. ``make pr-bench`` runs the pseudo-resistor block bench
+(``pr_block``) at tt, ss_cold and ff_hot, ``make gmin`` repeats the ac and settle benches at tt with gmin
+lowered to 1e-16 S, and ``make crossings`` runs the block benches and the ac bench at the seven corner
+crossings (doc/crossings.rst). Rows R1 to P5 were written against the first drive. Their covering runs
+below are those of the present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -24,31 +30,34 @@ and rows P1 to P5 hold what that review found. Figures name the run that made th
      - With the code current entering the drive once, the corner scales as code + 1 and spans 16 to 1,
        so code 15 falls under 10 Hz once code 0 is placed for its own row.
      - The code current sets the current of the two series diodes that take the gate below the
-       averaging pair, so the segment current goes as (code + 1) squared.
+       averaging pair, so the segment current goes as (code + 1) to the power n + 1, about 2.3.
      - Rows hp_code0, hp_code15 and their mismatch rows (``make test``). ``pr_block`` prints a tuning
-       ratio of 209 at tt, 281 at ss_cold and 69 at ff_hot. The plan's budget of 100 is missed at ff_hot
-       and stands in the pending list.
+       ratio of 396 at tt, 432 at ss_cold and 237 at ff_hot (``make pr-bench``), and 216 to 441 at the
+       crossings, so the plan's budget of 100 is met.
    * - R2
      - high
      - One gate at the average of the chain's ends lets the end segments' drive move by a quarter of
        the swing, and THD reaches 3 to 7% at ff_hot.
      - Eight segments, each with its own averaging pair on its own end nodes.
-     - Row thd at every corner, 0.44 to 0.54% (``make test``). ``pr_block`` gives a large-signal to
-       small-signal conductance ratio of at most 1.18 at 300 mV (ss_cold, code 0).
+     - Row thd at every corner, 0.055 to 0.196% (``make test``). ``pr_block`` gives a large-signal to
+       small-signal conductance ratio of at most 1.31 at 300 mV at the five corners (ss_cold, code 0)
+       and 1.35 at the crossings sf_cold and fs_low_hot, against the plan's 1.3 (pr_large_signal in the
+       pending list).
    * - R3
      - high
      - A weak-inversion pair's common node is a soft extreme of its gates, 127 mV off at 300 mV, which
        multiplies the conductance at the peaks.
      - With eight segments each pair sees at most 37.5 mV, for an error of about 5 mV.
-     - Row thd and the ``pr_block`` conductance ratio, as for R2.
+     - Row thd and the ``pr_block`` conductance ratio, as for R2. Finding D2 works the remaining error out.
    * - R4
      - high
      - At ss_cold with vout at vref + 300 mV, stacks of followers and pair do not fit in 1.62 V.
-     - All drive devices are low-threshold PMOS with their wells on their own sources. Separate
-       followers did not fit either, so the pair's two devices serve as the followers of the end nodes.
-     - ``pr_block`` headroom at ss_cold: 0.086 V on the segment tail at code 0 and 0.047 V on the
-       code sink at code 15, against the 0.1 V of the plan. This is open and listed as pr_headroom in the
-       pending list. Row thd at ss_cold is met (0.49%).
+     - All drive devices are low-threshold PMOS. Separate followers did not fit, so the pair's devices
+       serve as the followers of the end nodes, and every well is on vdd (L1).
+     - ``pr_block`` headroom at ss_cold: 0.094 V on the segment tail at code 0, and 0.042 V and 0.008 V
+       on the code sink at codes 0 and 15, against the 0.1 V of the plan (``make pr-bench``). This is
+       open and listed as pr_headroom, with the attempts in the design notes. Row thd at ss_cold is met
+       (0.07%, ``make test``).
    * - R5
      - high
      - ngspice's default gmin of 1 pS across each junction is as large as the pseudo-resistor's
@@ -61,23 +70,25 @@ and rows P1 to P5 hold what that review found. Figures name the run that made th
        release step and a 20 mV leakage drop break the 20 mV band.
      - S1 and S2 are equal transmission gates on the two inputs, PR' is a copy of PR, and S3 holds vout
        at vref in power-down while C1 keeps the electrode offset.
-     - Row settle at every corner, both codes and both offset signs, at most 0.099 ms (``make test``).
-       ``make settle-mismatch`` runs 24 mismatch samples at tt, code 0 and an offset of +300 mV: the
-       settling time lies between 0 and 0.092 ms (sigma 0.031 ms), and no sample fails.
+     - Row settle at every corner, both codes and both offset signs, at most SETTLE_MAX ms
+       (``make test``). ``make settle-mismatch`` runs 24 mismatch samples at tt, code 0 and an offset of
+       +300 mV and -300 mV: the settling time lies between 0 and 0.084 ms (sigma 0.017 ms), and no
+       sample fails.
    * - R7
      - medium
      - The corner budget was not placed by corner, so code 0 could reach 2.4 Hz or code 15 fall to 7 Hz
        with every budget line held.
      - Each code is judged at every corner.
-     - Rows hp_code0 and hp_code15 at four corners (``make test``). Code 0 is highest at ff_hot (1.41 Hz),
-       not at ss_cold, because the threshold cancellation is imperfect there. The spread at code 0 is
-       9.5 times against a budget of 2 (hp_spread in the pending list).
+     - Rows hp_code0 and hp_code15 at five corners (``make test``). Code 0 is highest at fs_hot
+       (0.607 Hz) and lowest at ss_cold (0.221 Hz), 2.75 times against the budget of 2 (hp_spread in
+       the pending list). Code 15 spans 90.8 to 137 Hz. Mismatch rows of the project's own sit at fs_hot
+       for code 0 (0.754 Hz at the mean plus three sigma) and at ss_hot for code 15 (51.6 Hz).
    * - R8
      - medium
      - The pseudo-resistors' noise goes as the square root of corner times temperature, over its share
        at 2 Hz and 70 C.
      - The code 0 corner is held low.
-     - Row noise at every corner, at most 14.2 uVrms at ff_hot (``make test``).
+     - Row noise at every corner, at most 14.6 uVrms at fs_hot (``make test``), inside the plan's 16.6.
    * - S1
      - high
      - Fast settle does not reset the pseudo-resistor's inner nodes. A window that ends with vout at
@@ -85,8 +96,8 @@ and rows P1 to P5 hold what that review found. Figures name the run that made th
      - In power-down every segment gate of PR and PR' is pulled to vss, so the segments conduct and the
        inner nodes follow the shorted ends.
      - Row settle_window of the project's own configuration: the first window ends with vout 288 mV
-       above vref (tt), the second enable follows 1 ms later, and the output settles in at most 0.092 ms
-       at every corner (``make test``). In a scratch copy of the tt run with the reset devices removed,
+       above vref (tt), the second enable follows 1 ms later, and the output settles in at most
+       SETTLE_WINDOW_MAX ms at every corner (``make test``). With the first drive, in a scratch copy of the tt run with the reset devices removed,
        the output drifted 1.5 mV between release and 200 ms, against 0.04 mV with them. The case holds,
        though it is about ten times smaller here than the 18 mV of the hand estimate.
    * - P1
@@ -96,42 +107,173 @@ and rows P1 to P5 hold what that review found. Figures name the run that made th
        with the slow time constant and breaks the 20 mV band.
      - None needed. The description left out S2, which ties the non-inverting input to vref for the
        whole hold, after the gates of PR' have settled.
-     - Row settle at every corner, code 0 and 15, both offset signs, at most 0.099 ms (``make test``).
+     - Row settle at every corner, code 0 and 15, both offset signs, at most SETTLE_MAX ms
+       (``make test``).
    * - P2
      - medium
      - Code 0 at ff_hot lies 3.7 times above code 15 / 256, a conductance that does not follow the
        code. The review suspected leakage of the reset device out of the gate node.
      - A scratch run with the reset device lengthened from 0.5 to 4 um moved the code 0 corner at
-       ff_hot by 0.6% only, so its leakage is not the cause, and the change was not kept. The code 0 corner
-       at ff_hot (1.41 Hz) meets its row of 2 Hz but misses the plan's 1.2 Hz.
-     - Row hp_code0 (``make test``). Open as hp_code0_budget and hp_spread in the pending list.
+       ff_hot by 0.6% only, so its leakage is not the cause, and the change was not kept. The code-independent part
+       came from the diodes leaving saturation at the fast hot corners (L1).
+     - Row hp_code0 (``make test``): 0.53 Hz at ff_hot and 0.61 Hz at fs_hot, inside the plan's 1.2 Hz.
+       The spread stays open as hp_spread in the pending list.
    * - P3
      - medium
      - The code sink keeps 47 mV at ss_cold at code 15 with vout at vref - 300 mV, so it runs at about
        87% of its current and the output segment's conductance falls at the negative peak.
-     - Not fixed yet.
-     - ``pr_block`` at ss_cold. Open as pr_headroom in the pending list. Rows thd (code 0) and settle
-       (code 15) are met at ss_cold.
+     - Not fixed. The limit of the drive is worked out in the design notes.
+     - ``pr_block`` at ss_cold, 0.008 V at code 15 (``make pr-bench``). Open as pr_headroom in the
+       pending list. Rows thd (code 0) and settle (code 15) are met at ss_cold (``make test``).
    * - P4
      - low
      - At code 15 the pair current is the difference of the code tail and the code sink, two mirrors
        that mismatch.
      - The code current of a segment was taken down to about 0.3 nA a step before this review, against
        1.6 nA of fixed tail (design notes).
-     - Rows hp_code15_mismatch, 36.0 Hz at the mean minus three sigma (``make test``), and
-       hp_mismatch_sigma in the pending list.
+     - Rows hp_code15_mismatch, 56.5 Hz at the mean minus three sigma at tt, and
+       hp_code15_mismatch_ss_hot, 51.6 Hz (``make test``). Sigma is 15.5% at tt against the plan's 10%
+       (hp_mismatch_sigma in the pending list). Finding D5 works the amplification out.
    * - P5
      - low
      - With its gates at vss the chain is about 60 MOhm, which draws current in power-down if its two
        ends sit at different voltages.
      - None needed. In power-down S1 ties the inverting input to vout and S3 ties vout to vref, and S2
        ties the non-inverting input to vref, so both chains have equal ends.
-     - Row powerdown (stretch), 2.1 nA at ff_hot (``make test``).
+     - Row powerdown (stretch), 3.4 nA at fs_hot (``make test``).
+
+Review of the first transistor circuit
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - At fs_hot the code 0 corner was 5.98 Hz against 2 Hz and the noise 21.3 uVrms against 20. The
+       kit's fs corner holds the fastest PMOS, the diodes of the drive sat at 12 mV, out of saturation,
+       and the gate rose only 22 mV above the chain.
+     - Every PMOS of the pseudo-resistor has its well on vdd, and the drive is built from two matched
+       units (doc/pseudo_resistor.rst). The body effect keeps the diodes saturated at fs_hot.
+     - Every row at fs_hot (``make test``): code 0 at 0.61 Hz, code 15 at 137 Hz, noise 14.6 uVrms.
+       ``pr_block`` gives 0.45 Hz at fs_hot with a tuning ratio of 227 (scratch run of the block bench).
+   * - L2
+     - medium
+     - At sf_cold the tail kept 40 mV and the code sink 30 mV, and the code 15 conductance fell to 0.78
+       of its small-signal value at -300 mV.
+     - The tail improved with a wider pair of small units. The code sink cannot reach 0.1 V at the
+       slow cold corners with this drive, for the reason given in the design notes.
+     - ``pr_block`` at sf_cold in the crossings record: 0.055 V on the tail and 0.021 V on the sink at
+       code 0 (doc/crossings.rst). THD at 30 mV is 0.070% at sf_cold. Open as pr_headroom.
+   * - L3
+     - medium
+     - The thd and startup benches reached their operating point only through ngspice's transient
+       fallback (at ss_cold), and so did the supply bench at tt.
+     - The three benches start running, where the operating point converges. The startup bench then
+       powers down for 290 us before the enable that it measures.
+     - No fallback note in ``make test``. Each figure was run both ways at ss_cold before the change:
+       startup 104.21 us from the fallback against 103.67 us from the running start, thd 0.067%
+       against 0.069%, and supply at tt 3.0524 uA both ways.
+   * - L4
+     - medium
+     - Mismatch ran only at tt, where code 0 has most margin.
+     - Mismatch rows of the project's own, 24 samples, at the corner where each code is nearest its
+       limit: code 0 at fs_hot and code 15 at ss_hot.
+     - Rows hp_code0_mismatch_fs_hot, 0.754 Hz at the mean plus three sigma, and
+       hp_code15_mismatch_ss_hot, 51.6 Hz at the mean minus three sigma (``make test``).
+   * - L5
+     - low
+     - The code 0 corner spanned 40 times over the corners.
+     - Re-measured after the drive was mended.
+     - Rows hp_code0 at five corners, 0.221 to 0.607 Hz, 2.75 times (``make test``). Open as
+       hp_spread against the budget of 2.
+   * - L6
+     - low
+     - The crossings had not been run before the corners counted as closed.
+     - ``make crossings`` runs each block's shortest bench and the ac bench at codes 0 and 15 at the
+       seven crossings.
+     - The record in doc/crossings.rst, failures included. No row of the ac bench is missed at any
+       crossing.
+
+Review of the changed drive
+---------------------------
+
+The reviewer worked the cases by hand and with small numerical models, without circuit simulation, and
+the rows below carry its figures where no run was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - At ss_cold and sf_cold with code 15 the code sink keeps little voltage even at vout = vref, and
+       a 50 mV shift of threshold or body effect moves the code 15 corner from 114 Hz to 7 Hz, because
+       a starved sink lowers Id and adds the unsunk current to Ip.
+     - None needed on the evidence. The runs show the corner far from that edge at every corner and
+       crossing.
+     - Row hp_code15 at five corners, 90.8 to 137 Hz, and hp_code15_mismatch_ss_hot, 51.6 Hz
+       (``make test``). Code 15 is 91 to 122 Hz at the seven crossings, 101.6 Hz at sf_cold
+       (``make crossings``).
+   * - D2
+     - medium
+     - The conductance grows with the voltage across a segment through sinh(v / 2 UT) and the pair's
+       soft minimum, so the plan's 1.3 is missed at 300 mV, though THD stays small at code 0.
+     - Not fixed. Sixteen segments of four units would bring the ratio to about 1.1 at twice the
+       drive current, and are not drawn.
+     - ``pr_block``: 1.31 at ss_cold (``make pr-bench``) and 1.35 at sf_cold and fs_low_hot
+       (``make crossings``). Row thd, at most 0.196% (``make test``). Open as pr_large_signal.
+   * - D3
+     - medium
+     - The code sink also starves at code 0 at the slow cold corners with vout at vref - 300 mV,
+       because the body effect is largest at the bottom of the chain.
+     - Not fixed. The budget is listed with its reason.
+     - ``pr_block`` at ss_cold, 0.042 V (``make pr-bench``), and at sf_cold, 0.021 V
+       (``make crossings``). Open as pr_headroom.
+   * - D4
+     - medium
+     - After enable the segment gates rise from vss on the fixed tail current alone, estimated at
+       about 0.6 ms at fs_hot, code 0, against a fast-settle hold of 0.49 ms.
+     - None needed on the evidence. A gate that is late leaves the chain more conductive, which only
+       speeds the recovery.
+     - Rows settle and settle_window at fs_hot and ff_hot, codes 0 and 15, at most SETTLE_MAX ms
+       (``make test``).
+   * - D5
+     - medium
+     - The pair current is the difference of the tail and the code sink, so their mismatch is
+       multiplied by about 6.5 in the code 15 corner.
+     - Not fixed. The shared sink reference would need about 100 um2 a device for 1% sigma.
+     - Rows hp_code15_mismatch, 56.5 Hz, and hp_code15_mismatch_ss_hot, 51.6 Hz (``make test``).
+       Sigma at code 15 is 15.5% at tt (hp_mismatch_sigma in the pending list).
+   * - D6
+     - low
+     - The pair's gate capacitance to the well turns the chain into an RC line and raises the gain by
+       0.2 to 0.3 dB near the corner, at codes 8 and 15 in the midband.
+     - The pair uses the small unit, which cut the rise from 0.7 dB (design notes).
+     - Row gain at codes 0 and 15, 20.22 to 20.39 dB, and rows function, 19.94 to 19.96 dB at 200 Hz
+       (``make test``).
+   * - D7
+     - low
+     - The description's exponent had the wrong sign, its law a missing factor, and its m the wrong side
+       of the average at low codes.
+     - The description was corrected.
+     - doc/pseudo_resistor.rst, section Drive.
 
 gmin sensitivity
 ----------------
 
-``make gmin`` at tt gave these figures.
+``make gmin`` at tt gave these figures, with the core simulated from its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -141,9 +283,9 @@ gmin sensitivity
      - gmin 1e-16 S
      - Change
    * - High-pass corner, code 0 (ac)
-     - 0.29537 Hz
-     - 0.29535 Hz
-     - -0.01%
+     - 0.26242 Hz
+     - 0.26167 Hz
+     - -0.29%
    * - Settling time, code 0, offset 300 mV (settle)
      - 0 ms
      - 0 ms
@@ -156,9 +298,10 @@ Pseudo-resistor block bench
 ---------------------------
 
 ``make pr-bench`` sweeps the voltage across one pseudo-resistor to plus and minus 300 mV with one end at
-vref. The ratios are the large-signal conductance at 300 mV over the small-signal one, and the
-headroom is the least voltage over the sweep across the segment tail and across the code sink of the
-segment at the swinging end. The corner frequencies assume C2 alone.
+vref. The ratios are the large-signal conductance at 300 mV over the small-signal one, after the chain's
+leakage current at zero volts is taken out, and the headroom is the least voltage over the sweep across
+the segment tail and across the code sink of the segment at the swinging end. The corner frequencies
+assume C2 alone.
 
 .. list-table::
    :header-rows: 1
@@ -168,30 +311,30 @@ segment at the swinging end. The corner frequencies assume C2 alone.
      - ss_cold
      - ff_hot
    * - Corner, code 0 (Hz)
-     - 0.291
-     - 0.167
-     - 1.20
+     - 0.269
+     - 0.259
+     - 0.433
    * - Corner, code 15 (Hz)
-     - 60.8
-     - 47.0
-     - 82.9
+     - 106.8
+     - 111.7
+     - 101.8
    * - Tuning ratio
-     - 209
-     - 281
-     - 69
+     - 396
+     - 431
+     - 235
    * - Conductance ratio at +300 mV, code 0
-     - 1.14
-     - 1.18
-     - 1.10
+     - 1.26
+     - 1.31
+     - 1.07
    * - Conductance ratio at -300 mV, code 0
-     - 1.08
-     - 1.10
-     - 1.06
+     - 1.18
+     - 1.15
+     - 1.02
    * - Tail headroom, code 0 / code 15 (V)
-     - 0.320 / 0.318
-     - 0.086 / 0.091
-     - 0.588 / 0.587
+     - 0.292 / 0.292
+     - 0.094 / 0.096
+     - 0.500 / 0.522
    * - Sink headroom, code 0 / code 15 (V)
-     - 0.484 / 0.234
-     - 0.241 / 0.047
-     - 0.724 / 0.489
+     - 0.250 / 0.055
+     - 0.042 / 0.008
+     - 0.521 / 0.258
