@@ -119,7 +119,7 @@ No sizing with the wells on the sources fixes it, because the pair's gate-source
 Every PMOS of the block now has its well on vdd. The body-referenced weak-inversion law keeps the
 drive exact with a common body, and the body effect adds about 0.2 V to each gate-source voltage at
 fs_hot, where there is room, and little near vdd at the slow corners, where there is none. Code 0 is
-now 0.80 Hz at fs_hot (ac).
+now 0.61 Hz at fs_hot (``make test``, extracted core).
 
 Threshold bins differ between the resistor and the drive
 --------------------------------------------------------
@@ -141,7 +141,7 @@ capacitance is to the well, which is now AC ground, so every inner node of the c
 resistor's junction areas in a scratch copy changed nothing, and one pair unit a side lowered the rise
 to 0.3 dB. The pair and the upper diode, which must match each other, now use a 0.5/4 um unit of the
 same aspect ratio, while the lower diode and the resistor keep the 1/8 um unit. The rise is now about
-0.25 dB (gain row, 20.20 to 20.34 dB).
+0.25 dB (gain row, 20.22 to 20.39 dB in ``make test``).
 
 Operating point of thd and startup only by the transient fallback
 -----------------------------------------------------------------

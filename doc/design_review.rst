@@ -70,7 +70,7 @@ below are those of the present circuit.
        release step and a 20 mV leakage drop break the 20 mV band.
      - S1 and S2 are equal transmission gates on the two inputs, PR' is a copy of PR, and S3 holds vout
        at vref in power-down while C1 keeps the electrode offset.
-     - Row settle at every corner, both codes and both offset signs, at most SETTLE_MAX ms
+     - Row settle at every corner, both codes and both offset signs, at most 0.101 ms
        (``make test``). ``make settle-mismatch`` runs 24 mismatch samples at tt, code 0 and an offset of
        +300 mV and -300 mV: the settling time lies between 0 and 0.084 ms (sigma 0.017 ms), and no
        sample fails.
@@ -97,7 +97,7 @@ below are those of the present circuit.
        inner nodes follow the shorted ends.
      - Row settle_window of the project's own configuration: the first window ends with vout 288 mV
        above vref (tt), the second enable follows 1 ms later, and the output settles in at most
-       SETTLE_WINDOW_MAX ms at every corner (``make test``). With the first drive, in a scratch copy of the tt run with the reset devices removed,
+       0.093 ms at every corner (``make test``). With the first drive, in a scratch copy of the tt run with the reset devices removed,
        the output drifted 1.5 mV between release and 200 ms, against 0.04 mV with them. The case holds,
        though it is about ten times smaller here than the 18 mV of the hand estimate.
    * - P1
@@ -107,7 +107,7 @@ below are those of the present circuit.
        with the slow time constant and breaks the 20 mV band.
      - None needed. The description left out S2, which ties the non-inverting input to vref for the
        whole hold, after the gates of PR' have settled.
-     - Row settle at every corner, code 0 and 15, both offset signs, at most SETTLE_MAX ms
+     - Row settle at every corner, code 0 and 15, both offset signs, at most 0.101 ms
        (``make test``).
    * - P2
      - medium
@@ -247,7 +247,7 @@ the rows below carry its figures where no run was made.
        about 0.6 ms at fs_hot, code 0, against a fast-settle hold of 0.49 ms.
      - None needed on the evidence. A gate that is late leaves the chain more conductive, which only
        speeds the recovery.
-     - Rows settle and settle_window at fs_hot and ff_hot, codes 0 and 15, at most SETTLE_MAX ms
+     - Rows settle and settle_window at fs_hot and ff_hot, codes 0 and 15, at most 0.101 ms
        (``make test``).
    * - D5
      - medium

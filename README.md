@@ -26,34 +26,48 @@ The amplifier powers down between acquisition windows, and a sequencer holds fas
 
 ## Results
 
-Every figure below is from the transistor schematic with junction areas and estimated wire loads, in
-the run `make test` (`signoff run signoff/lufba.toml`), over the four corners of the specification:
-tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 70 C) and ff_hot (1.98 V, 70 C).
+Every figure below is from the run `make test` on a clean clone (`signoff run signoff/lufba.toml`),
+over the five corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C),
+ss_hot (ss, 1.62 V, 70 C), ff_hot (ff, 1.98 V, 70 C) and fs_hot (fs, 1.98 V, 70 C). The drawn core
+(OTA, PR, PR', capacitors and switches) is simulated from its extracted layout with capacitance, and
+the bias block, the DAC, the input inverters and the kit buffers of the sequencer from their schematics
+with junction areas and estimated wire loads.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| Function, gain of a 5 mV 200 Hz tone after enable, 300 mV offset (dB) | 19.5 to 20.5 | 19.95 | 19.95 | 19.94 | 19.93 |
-| Midband gain, code 0 (dB) | 19.5 to 20.5 | 19.95 | 19.96 | 19.95 | 19.94 |
-| Midband gain, code 15 (dB) | 19.5 to 20.5 | 19.95 | 19.95 | 19.93 | 19.91 |
-| Low-pass corner, code 0 (kHz) | 10 or more | 65.8 | 67.5 | 57.1 | 61.3 |
-| High-pass corner, code 0 (Hz) | 2 or less | 0.30 | 0.15 | 0.22 | 1.41 |
-| High-pass corner, code 15 (Hz) | 10 or more | 61.6 | 41.5 | 43.3 | 97.7 |
-| THD, 30 mV peak at 10 Hz, code 0 (%) | 1 or less | 0.53 | 0.49 | 0.44 | 0.54 |
-| Input noise, 1 Hz to 10 kHz, code 0, by .noise (uVrms) | 20 or less | 11.9 | 11.1 | 12.8 | 14.2 |
-| Settling after enable, worst of codes 0 and 15 and offsets of +/-300 mV (ms) | 2 or less | 0 | 0.099 | 0.094 | 0.085 |
-| Settling after a window that ended at a 300 mV output peak (ms) | 2 or less | 0 | 0.092 | 0.086 | 0.077 |
-| Phase margin (deg) | 60 or more | 89.0 | 88.9 | 89.0 | 89.0 |
-| Bias start-up (us) | 250 or less | 95.7 | 104.3 | 97.5 | 84.7 |
-| Supply current, code 15 (uA) | 8 or less | 3.05 | | | |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| Function, gain of a 5 mV 200 Hz tone after enable, 300 mV offset (dB) | 19.5 to 20.5 | 19.96 | 19.96 | 19.95 | 19.95 | 19.94 |
+| Midband gain, code 0 (dB) | 19.5 to 20.5 | 20.25 | 20.23 | 20.22 | 20.25 | 20.24 |
+| Midband gain, code 15 (dB) | 19.5 to 20.5 | 20.31 | 20.29 | 20.30 | 20.37 | 20.39 |
+| Low-pass corner, code 0 (kHz) | 10 or more | 57.6 | 59.5 | 51.5 | 54.3 | 53.2 |
+| High-pass corner, code 0 (Hz) | 2 or less | 0.26 | 0.22 | 0.39 | 0.53 | 0.61 |
+| High-pass corner, code 15 (Hz) | 10 or more | 107.5 | 98.2 | 90.8 | 121.4 | 137.0 |
+| THD, 30 mV peak at 10 Hz, code 0 (%) | 1 or less | 0.055 | 0.056 | 0.18 | 0.20 | 0.19 |
+| Input noise, 1 Hz to 10 kHz, code 0, by .noise (uVrms) | 20 or less | 11.9 | 11.2 | 13.3 | 13.9 | 14.6 |
+| Settling after enable, worst of codes 0 and 15 and offsets of +/-300 mV (ms) | 2 or less | 0 | 0.101 | 0.096 | 0.083 | 0.083 |
+| Settling after a window that ended at a 300 mV output peak (ms) | 2 or less | 0 | 0.093 | 0.088 | 0.075 | 0.076 |
+| Phase margin (deg) | 60 or more | 88.7 | 88.6 | 88.7 | 88.7 | 88.9 |
+| Bias start-up (us) | 250 or less | 95.3 | 103.6 | 97.7 | 84.3 | 84.7 |
+| Supply current, code 15 (uA) | 8 or less | 3.05 | | | | |
 
-With 24 mismatch samples at tt, the code 0 corner reaches 0.42 Hz at the mean plus three sigma (limit
-2 Hz) and the code 15 corner 36.0 Hz at the mean minus three sigma (limit 10 Hz). A settling time of 0
+The midband gain is the largest value of the response, which lies between 3 and 60 Hz, about 0.25 dB
+above the 19.96 dB of 1 kHz (doc/design_notes.rst). With 24 mismatch samples, the code 0 corner reaches
+0.37 Hz at tt and 0.75 Hz at fs_hot at the mean plus three sigma (limit 2 Hz), and the code 15 corner
+56.5 Hz at tt and 51.6 Hz at ss_hot at the mean minus three sigma (limit 10 Hz). A settling time of 0
 means that the output never left the 20 mV band after enable.
 
-Of the stretch rows, THD for a 60 mV peak input at tt is 1.07% against a goal of 1%, and the power-down
-current is 2.1 nA at ff_hot against a goal of 20 nA. The rows of the real-number model, the
+The drawn core alone (`signoff run signoff/lufba_core.toml`) has no DRC error in the kit's KLayout deck
+or in Magic's full rules, matches its schematic in LVS (865 devices, 16 ports), and gives a midband
+gain of 20.22 to 20.25 dB over the five corners on its block bench with bench bias currents, from its
+extraction. That run ends in SIGNOFF PASS. Its notes name the OTA, PR and switches as not laid out,
+because they are drawn inside lufba_core and have no layout of their own.
+
+Of the stretch rows, THD for a 60 mV peak input at tt is 0.76% against a goal of 1%, and the power-down
+current is 3.4 nA at fs_hot against a goal of 20 nA. The rows of the real-number model, the
 sequencer's own bench and its flow are not built yet. What is not met or not built is listed in
-`signoff/pending`, which every CI run prints.
+`signoff/pending`, which every CI run prints. `make test` took 26 minutes on a clean clone on 8 cores.
+Longer sweeps are make targets whose results are recorded in the documents: the crossings
+(doc/crossings.rst), the settle run over 24 mismatch samples and the gmin check
+(doc/design_review.rst).
 
 ## Ports
 
