@@ -201,3 +201,20 @@ current, and at 1.62 V the tail and the sink together have 0.82 V, so no sizing 
 (not at sf_cold, 0.063 V) and were not drawn. A starved sink at the lower peak lowers the conductance
 there, which matters little at code 0, where the resistor carries a few percent of the feedback current
 at 10 Hz. THD at 30 mV is 0.070% at sf_cold (thd, crossings configuration).
+
+Loop bench kept the core's blocks on their schematics
+-----------------------------------------------------
+
+After the core got its layout key, the run's note still named lufba_ota, lufba_pr and lufba_fsw as
+simulated from their schematics (``make test``). The loop bench opened the loop between the OTA and
+the feedback network, so it placed those blocks one by one and never the drawn core. The OTA output
+now leaves the core as its own port amp, which lufba joins to vout, and the loop bench opens the loop
+between amp and vout on the extracted core. The phase margin is 88.6 to 88.9 degrees.
+
+Leakage read as nonlinearity in the pseudo-resistor bench
+---------------------------------------------------------
+
+With the wells on vdd, ``pr_block`` reported large-signal ratios of -0.13 and 2.26 at code 0 for the
+same chain (scratch run at ss_hot). The reverse-biased junctions of the resistor units put about a
+picoampere into the chain at zero volts, which at code 0 is as large as the current at 300 mV. The bench
+now takes the current at zero volts out of both ratios.
