@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 BENCHES := ac noise thd supply loop startup settle function
 
-.PHONY: all rtl layout sim test test-measure signoff pr-bench settle-mismatch gmin crossings lock clean
+.PHONY: all rtl layout flow sim test test-measure signoff pr-bench settle-mismatch gmin crossings lock clean
 
 all: rtl layout
 
@@ -19,6 +19,10 @@ build/layout/lufba_core.gds: $(wildcard layout/*.tcl)
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lufba_core.tcl </dev/null
 	test -s $@
+
+# the sequencer through the stock OpenROAD flow on sky130hd, into build/flow
+flow:
+	tclsh flow/lufba_seq.tcl
 
 # the whole amplifier at the typical corner, bench by bench
 sim: rtl layout
