@@ -36,6 +36,10 @@ proc read_report {path} {
     return $text
 }
 
+proc is_number {text} {
+    regexp -- {^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $text
+}
+
 # last number that follows a pattern
 proc last_number {text pattern path} {
     set matches [regexp -all -inline -line -- $pattern $text]
@@ -43,8 +47,16 @@ proc last_number {text pattern path} {
         fail "no '$pattern' in $path"
     }
     set value [lindex $matches end]
-    if {![string is double -strict $value]} {
+    if {![is_number $value]} {
         fail "'$value' after '$pattern' in $path is not a number"
+    }
+    return $value
+}
+
+proc last_count {text pattern path} {
+    set value [last_number $text $pattern $path]
+    if {![regexp {^[0-9]+$} $value]} {
+        fail "'$value' after '$pattern' in $path is not a count"
     }
     return $value
 }
@@ -155,7 +167,7 @@ proc read_flow {work} {
         }
         set worst {}
         foreach {- value} [regexp -all -inline -line -- {^\s*(\S+)\s+slack \((?:MET|VIOLATED)\)$} $section] {
-            if {![string is double -strict $value]} {
+            if {![is_number $value]} {
                 fail "slack '$value' at the $corner corner in $path is not a number"
             }
             if {$worst eq "" || $value < $worst} {
@@ -186,21 +198,21 @@ proc read_flow {work} {
     set path $reports/5_route_drc.rpt
     set route [regexp -all -line -- {^\s*violation type:} [read_report $path]]
     set route_log [read_report $logs/5_2_route.log]
-    set route_count [last_number $route_log {Number of violations = (\d+)\.} $logs/5_2_route.log]
+    set route_count [last_count $route_log {Number of violations = (\S+)\.} $logs/5_2_route.log]
     if {$route != $route_count} {
         fail "$route violations in $path, $route_count in its log"
     }
     read_report $reports/drt_antennas.log
-    set antenna [last_number $route_log {Found (\d+) net violations\.} $logs/5_2_route.log]
+    set antenna [last_count $route_log {Found (\S+) net violations\.} $logs/5_2_route.log]
     read_report $reports/6_drc.lyrdb
     set path $reports/6_drc_count.rpt
-    set drc [last_number [read_report $path] {^(\d+)$} $path]
+    set drc [last_count [read_report $path] {^(\S+)$} $path]
 
     # cells and area without fill and taps
     set path $logs/6_report.log
     set text [read_report $path]
     lassign [regexp -inline -line -- {^\s*Total\s+(\d+)\s+(\S+)$} $text] - cells area
-    if {![string is integer -strict $cells] || ![string is double -strict $area]} {
+    if {![is_number $cells] || ![is_number $area]} {
         fail "no cell total in $path"
     }
     foreach kind {Fill Tap} {

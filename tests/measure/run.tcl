@@ -205,4 +205,91 @@ check post_failed_measurement {
         && [refused thd_post.tcl [file join $cases thd.txt] 10]}
 }
 
+# flow reports, written in the flow's formats into a scratch work area
+proc flow_tree {slacks {route 0} {antenna 0} {drc 0}} {
+    set work [file join [file dirname [file tempfile scratch]] flow_reader_[pid]]
+    file delete -force $work
+    foreach folder {reports logs results} {
+        file mkdir [file join $work $folder sky130hd lufba_seq base]
+    }
+    set files [dict create]
+    set corners ""
+    set worst {}
+    dict for {section values} $slacks {
+        lassign $section corner delay
+        append corners "corner $corner $delay\n"
+        set group clk
+        foreach value $values {
+            append corners "Path Group: $group\nCorner: $corner\n   $value   slack (MET)\n\n"
+            set group "path delay"
+            if {$delay eq "max" && ($worst eq "" || $value < $worst)} {
+                set worst $value
+            }
+        }
+    }
+    dict set files reports/6_finish_corners.rpt $corners
+    dict set files reports/6_finish.rpt "finish report_worst_slack\n-----\nworst slack max [format %.2f $worst]\n"
+    dict set files reports/5_route_drc.rpt [string repeat "violation type: Short\n    srcs: net1 net2\n" $route]
+    dict set files reports/drt_antennas.log ""
+    dict set files reports/6_drc.lyrdb "<report-database/>\n"
+    dict set files reports/6_drc_count.rpt "$drc\n"
+    dict set files logs/5_2_route.log "\[INFO DRT-0199\]   Number of violations = 3.\n\[INFO DRT-0199\]   Number of violations = $route.\n\[INFO ANT-0002\] Found 2 net violations.\n\[INFO ANT-0002\] Found $antenna net violations.\n"
+    dict set files logs/6_report.log "Cell type report:                       Count       Area\n  Fill cell                                10      60.00\n  Tap cell                                  4       5.00\n  Sequential cell                           8     200.00\n  Total                                    22     265.00\nTotal power      : 2.65e-07 W\n"
+    dict set files results/6_final.def "UNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 30000 40000 ) ;\n"
+    dict for {name text} $files {
+        set folder [file join $work [lindex [file split $name] 0] sky130hd lufba_seq base]
+        set channel [open [file join $folder [file tail $name]] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $work
+}
+proc flow_read {work} {
+    global root
+    set status [catch {exec [info nameofexecutable] [file join $root flow lufba_seq.tcl] --read $work 2>@1} output]
+    file delete -force $work
+    list $status $output
+}
+proc flow_garbled {file pattern replacement} {
+    set work [flow_tree {{slow max} {1.5 30} {slow min} {0.6} {fast max} {30 1.8} {fast min} {0.2}}]
+    set path [glob [file join $work * sky130hd lufba_seq base $file]]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -- $pattern $text $replacement]
+    close $channel
+    lassign [flow_read $work] status output
+    expr {$status != 0 && ![regexp -line {^setup_slack_ns = } $output]}
+}
+
+check flow_worst_at_slow_setup_fast_hold {
+    lassign [flow_read [flow_tree {{slow max} {1.41 30515} {slow min} {0.65} {fast max} {30516 1.82} {fast min} {0.9 0.16}} 2 1 3]] status output
+    expr {$status == 0 && [figure $output setup_slack_ns] == 1.41 && [figure $output hold_slack_ns] == 0.16
+        && [figure $output setup_slack_fast_ns] == 1.82 && [figure $output hold_slack_slow_ns] == 0.65
+        && [figure $output violations] == 6 && [figure $output cells] == 8
+        && [figure $output area_um2] == 200 && [figure $output die_area_um2] == 1200}
+}
+check flow_worst_at_fast_setup_slow_hold {
+    lassign [flow_read [flow_tree {{slow max} {30515 1.82} {slow min} {0.16 0.9} {fast max} {1.41 30516} {fast min} {0.65}}]] status output
+    expr {$status == 0 && [figure $output setup_slack_ns] == 1.41 && [figure $output hold_slack_ns] == 0.16
+        && [figure $output setup_slack_slow_ns] == 1.82 && [figure $output violations] == 0}
+}
+check flow_negative_slack {
+    lassign [flow_read [flow_tree {{slow max} {-0.3 30515} {slow min} {0.65} {fast max} {1.8} {fast min} {-0.02}}]] status output
+    expr {$status == 0 && [figure $output setup_slack_ns] == -0.3 && [figure $output hold_slack_ns] == -0.02}
+}
+check flow_bad_reports {
+    expr {[flow_garbled 6_drc_count.rpt {^0} {}]
+        && [flow_garbled 6_finish_corners.rpt {1\.8} {1.8x}]
+        && [flow_garbled 6_finish_corners.rpt {0\.2 } {NaN }]
+        && [flow_garbled 6_finish_corners.rpt {corner fast min} {corner slow min}]
+        && [flow_garbled 6_finish.rpt {1\.50} {2.50}]
+        && [flow_garbled 5_route_drc.rpt {^} {violation type: Short\n}]
+        && [flow_garbled 5_2_route.log {Found 0 net} {Found no net}]
+        && [flow_garbled 6_report.log {Total  } {Sum  }]
+        && [flow_garbled 6_final.def {DIEAREA} {AREA}]
+        && [lindex [flow_read [file join [file dirname [file tempfile scratch]] flow_reader_missing_[pid]]] 0] != 0}
+}
+
 exit [expr {$failures > 0}]
