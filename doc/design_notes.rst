@@ -218,3 +218,12 @@ With the wells on vdd, ``pr_block`` reported large-signal ratios of -0.13 and 2.
 same chain (scratch run at ss_hot). The reverse-biased junctions of the resistor units put about a
 picoampere into the chain at zero volts, which at code 0 is as large as the current at 300 mV. The bench
 now takes the current at zero volts out of both ratios.
+
+Stock power grid too large for the sequencer at 45% utilisation
+---------------------------------------------------------------
+
+The first flow runs of ``lufba_seq`` at 45% and 60% core utilisation stopped in the power grid with
+PDN-0185, because the stock sky130hd grid needs about 28.8 um of core each way for its met4 and met5
+strap pairs, and the 29 cells fill far less. The flow script sets 30% utilisation, which gives a 30 um
+core and a die of 34.8 by 34.8 um (``make flow``). A smaller netlist would meet the same stop, and the
+margin is about 1 um.
