@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 BENCHES := ac noise thd supply loop startup settle function
 
-.PHONY: all rtl layout sim test test-measure signoff pr-bench settle-mismatch gmin crossings lock clean
+.PHONY: all rtl layout seq sim test test-measure signoff pr-bench settle-mismatch gmin crossings lock clean
 
 all: rtl layout
 
@@ -11,6 +11,23 @@ rtl: build/rtl/lufba_seq.vvp
 build/rtl/lufba_seq.vvp: rtl/lufba_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# sequencer reset test, then its self-checking bench around the model
+seq: build/seq/lufba_seq_reset_tb.vvp build/seq/lufba_seq_tb.vvp
+	vvp -n build/seq/lufba_seq_reset_tb.vvp > build/seq/lufba_seq_reset_tb.log; status=$$?; \
+	    cat build/seq/lufba_seq_reset_tb.log; test $$status = 0
+	grep -qx 'unknowns = 0' build/seq/lufba_seq_reset_tb.log
+	vvp -n build/seq/lufba_seq_tb.vvp > build/seq/lufba_seq_tb.log; status=$$?; \
+	    cat build/seq/lufba_seq_tb.log; test $$status = 0
+	grep -qx 'failures = 0' build/seq/lufba_seq_tb.log
+
+build/seq/lufba_seq_reset_tb.vvp: rtl/lufba_seq.sv benches/seq/lufba_seq_reset_tb.sv
+	mkdir -p build/seq
+	iverilog -g2012 -Wall -o $@ $^
+
+build/seq/lufba_seq_tb.vvp: rtl/lufba_seq.sv model/lufba_amp.sv benches/seq/lufba_seq_tb.sv
+	mkdir -p build/seq
+	iverilog -g2012 -Wall -o $@ $^
 
 # the drawn core, from the kit's device generators
 layout: build/layout/lufba_core.gds
