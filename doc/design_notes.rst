@@ -227,3 +227,14 @@ PDN-0185, because the stock sky130hd grid needs about 28.8 um of core each way f
 strap pairs, and the 29 cells fill far less. The flow script sets 30% utilisation, which gives a 30 um
 core and a die of 34.8 by 34.8 um (``make flow``). A smaller netlist would meet the same stop, and the
 margin is about 1 um.
+
+Reset test blind to a flop without its reset branch
+---------------------------------------------------
+
+A reset test that watched only pd and fs passed a scratch copy of ``lufba_seq`` whose synchroniser had
+lost its reset branch (``make seq`` on the copy). The falling rst_n still wakes the process and acts as
+a clock edge, and ``if (sync[1])`` with sync unknown takes the else branch, so the state becomes OFF
+and pd and fs read known while sync stays unknown. The reset test now checks the state, sync and count
+too, and counts 12 unknowns on that copy. It drives rst_n from unknown to 0, so that the asynchronous
+reset sees an edge, because a reset held low from time 0 leaves the flops unknown until the first
+clock edge in Icarus, which is a fault of the testbench and not of the design.
