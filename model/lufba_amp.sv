@@ -12,19 +12,21 @@ module lufba_amp #(
     input  logic       fs
 );
 
-    // typical values, overwritten by the parameter file
-    real c1 = 10.35e-12;
-    real c2 = 1.045e-12;
-    real c_in = 0.12e-12;
-    real c_out = 0.15e-12;
+    // typical values from the model bench at tt, overwritten by the parameter file
+    real c1 = 10.39e-12;
+    real c2 = 1.039e-12;
+    real c_in = 0.245e-12;
+    real c_out = 0.133e-12;
     real c_load = 2e-12;
-    real gm = 13.2e-6;
-    real vout_min = 0.25;
-    real vout_max = 1.62;
+    real gm = 13.16e-6;
+    real vout_min = 0.318;
+    real vout_max = 1.583;
     real conductance [0:15] = '{
-        2.6e-12, 1.04e-11, 2.34e-11, 4.16e-11, 6.5e-11, 9.36e-11, 1.27e-10, 1.66e-10,
-        2.1e-10, 2.6e-10, 3.1e-10, 3.7e-10, 4.4e-10, 5.1e-10, 5.8e-10, 6.6e-10};
-    real knee [0:15] = '{0.3, 0.3, 0.3, 0.3, 0.3, 0.3, 0.3, 0.3, 0.3, 0.3, 0.3, 0.3, 0.3, 0.3, 0.3, 0.3};
+        1.717e-12, 8.571e-12, 21.77e-12, 41.52e-12, 67.69e-12, 99.93e-12, 137.9e-12, 181.1e-12,
+        229.2e-12, 281.8e-12, 338.8e-12, 399.6e-12, 464.1e-12, 532.1e-12, 603.3e-12, 677.5e-12};
+    real knee [0:15] = '{
+        0.2706, 0.2788, 0.2880, 0.2983, 0.3098, 0.3231, 0.3383, 0.3562,
+        0.3776, 0.4036, 0.4365, 0.4795, 0.5393, 0.6308, 0.7964, 1.264};
 
     // parameter file, one name = value a line, every name exactly once
     function automatic void read_parameters(input string path);
@@ -77,6 +79,8 @@ module lufba_amp #(
     real beta;
     real c_effective;
     real tau_l;
+    real pole_feedback;
+    real pole_gain;
 
     initial begin
         string path;
@@ -88,6 +92,8 @@ module lufba_amp #(
         beta = c2 / (c1 + c2 + c_in);
         c_effective = c_load + c_out + c2 * (c1 + c_in) / (c1 + c2 + c_in);
         tau_l = c_effective / (gm * beta);
+        pole_feedback = 1 - 2 * tau_l / STEP;
+        pole_gain = 1 / (1 + 2 * tau_l / STEP);
     end
 
     // the charge on xn, C1 (xn - vin) + C2 (xn - vout), sets the network's output
@@ -100,6 +106,8 @@ module lufba_amp #(
     real pole = 0;
     real g;
     real k;
+    real last_vin = 0;
+    int index = 0;
 
     // network output and pseudo-resistor current for the present charge
     task evaluate;
@@ -131,12 +139,13 @@ module lufba_amp #(
     endtask
 
     always begin
-        real previous_charge;
-        real previous_current;
         real previous_network;
-        real a;
+        real change;
 
         #(STEP);
+        index = $isunknown(code) ? 0 : code;
+        g = conductance[index];
+        k = knee[index];
 
         // power-down and fast settle: C2 shorted, C1 stores vin against vref, output at vref
         if (pd !== 1'b0 || fs !== 1'b0) begin
@@ -145,27 +154,25 @@ module lufba_amp #(
             end
             network = vref;
             pole = vref;
+            across = 0;
             current = 0;
-            vout = vref;
+            slope = g;
+            capacitance = c2;
         end else begin
-            g = $isunknown(code) ? conductance[0] : conductance[code];
-            k = $isunknown(code) ? knee[0] : knee[code];
 
-            // C2 charge through the pseudo-resistor, trapezoidal in time (the bilinear transform),
-            // one Newton step from the last charge, since a step moves the current by a tiny fraction
-            previous_charge = charge;
-            previous_current = current;
-            previous_network = network;
-            evaluate;
-            charge -= (charge - previous_charge - STEP / 2 * (current + previous_current))
+            // C2 charge through the pseudo-resistor, one trapezoidal step (the bilinear transform) linearised
+            // at the last point, exact for a linear law and within a tiny fraction of the step's current otherwise
+            change = (STEP * current - STEP / 2 * slope * c1 * (vin - last_vin) / capacitance)
                 / (1.0 + STEP / 2 * slope / capacitance);
+            charge += change;
+            previous_network = network;
             evaluate;
 
             // output pole, bilinear
-            a = 2 * tau_l / STEP;
-            pole = (network + previous_network - (1 - a) * pole) / (1 + a);
-            vout = pole;
+            pole = (network + previous_network - pole_feedback * pole) * pole_gain;
         end
+        vout = pole;
+        last_vin = vin;
     end
 
 endmodule
