@@ -1,8 +1,9 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set cases [file join $root tests cases]
-foreach name {wrdata bandpass thd settle startup} {
+foreach name {wrdata bandpass thd settle startup model} {
     source [file join $root measure $name.tcl]
 }
+source [file join $root benches model sine.tcl]
 
 set failures 0
 proc check {name script} {
@@ -159,6 +160,132 @@ check settle_bad_input {
         && [fails {settle::time $times [lrange $values 1 end] 1e-3 0.2 0.02}]
         && [fails {settle::time {0 1 2} {0 x 0} 0 2 0.1}]}
 }
+
+# model bench: netlist capacitors, pseudo-resistor law, output range and code steps
+check model_numbers {
+    expr {[model::number 2p] == 2e-12 && [model::number 1.5MEG] == 1.5e6 && [model::number 3e-15] == 3e-15
+        && [model::number 10] == 10.0 && [model::number 2pF] == 2e-12 && [model::number 1m] == 1e-3
+        && [model::number -.5u] == -0.5e-6}
+}
+check model_numbers_refused {
+    expr {[fails {model::number x2p}] && [fails {model::number ""}] && [fails {model::number 1q}]
+        && [fails {model::number 1..2}]}
+}
+set core_text {* two subcircuits, the capacitors of the first are not the core's
+.subckt other xn vin
+C9 xn vin 1p
+.ends
+.subckt lufba_core vin vref vout amp
+X1 xn vin sky130_fd_pr__cap_mim_m3_1 l=15.6 w=15.6
+X2 vin xn sky130_fd_pr__cap_mim_m3_1 w=10
++ l=5
+X3 xn vout sky130_fd_pr__cap_mim_m3_1 l=15.6 w=15.6
+X4 vss vss sky130_fd_pr__cap_mim_m3_1 l=15.6 w=15.6
+X5 xn vin sky130_fd_pr__nfet_01v8 l=1 w=1
+Cw1 vin xn 4.5e-13
+Cw2 xn amp 20f
+Cw3 vout xn 27f
+Cw4 xn vss 71f
+Cw5 vdd xn 6f
+Cw6 vdd vss 1p
+.ends lufba_core
+}
+check model_capacitance_known {
+    set core [model::subcircuit $core_text lufba_core]
+    lassign [model::capacitance $core xn vin sky130_fd_pr__cap_mim_m3_1] c1_sizes c1_wire
+    lassign [model::capacitance $core xn {vout amp} sky130_fd_pr__cap_mim_m3_1] c2_sizes c2_wire
+    set others [model::others $core xn {vin vout amp}]
+    lassign [model::capacitance $core xn $others sky130_fd_pr__cap_mim_m3_1] - rest
+    expr {$c1_sizes eq {{15.6 15.6} {10.0 5.0}} && [near $c1_wire 4.5e-13 1e-20]
+        && $c2_sizes eq {{15.6 15.6}} && [near $c2_wire 47e-15 1e-20]
+        && [lsort $others] eq {vdd vss} && [near $rest 77e-15 1e-20]}
+}
+check model_capacitance_refused {
+    expr {[fails {model::subcircuit $core_text lufba_ota}]
+        && [fails {model::subcircuit ".subckt lufba_core a b\nC1 a b 1p\n" lufba_core}]
+        && [fails {model::capacitance {{x1 xn vin sky130_fd_pr__cap_mim_m3_1 l=2}} xn vin sky130_fd_pr__cap_mim_m3_1}]
+        && [fails {model::capacitance {{x1 xn vin sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2}} xn vin sky130_fd_pr__cap_mim_m3_1}]
+        && [fails {model::capacitance {{c1 xn vin c=1p}} xn vin sky130_fd_pr__cap_mim_m3_1}]
+        && [fails {model::capacitance {{c1 xn vin 1x}} xn vin sky130_fd_pr__cap_mim_m3_1}]}
+}
+check model_knee_known {
+    expr {[near [model::knee [expr {cosh(0.3 / 0.25)}] 0.3] 0.25 1e-9]
+        && [near [model::knee [expr {1.0 / cosh(0.3 / 0.4) ** 2}] 0.3] -0.4 1e-9]
+        && [model::knee 1.0 0.3] == 0.0}
+}
+check model_knee_refused {
+    expr {[fails {model::knee 0 0.3}] && [fails {model::knee -1 0.3}] && [fails {model::knee x 0.3}]
+        && [fails {model::knee 1.5 0}]}
+}
+# log gain falls by a decade each 0.1 V outside 0.6 to 1.2 V, so the 100 crossings are 0.5 and 1.3 V exactly
+set range_levels {}
+set range_gains {}
+for {set i 0} {$i < 36} {incr i} {
+    set level [expr {0.025 + 0.05 * $i}]
+    set decades [expr {max(0.0, 0.6 - $level, $level - 1.2) / 0.1}]
+    lappend range_levels $level
+    lappend range_gains [expr {1000.0 * 10.0 ** (-$decades)}]
+}
+check model_range_known {
+    lassign [model::range $range_levels $range_gains 100] low high
+    expr {[near $low 0.5 1e-9] && [near $high 1.3 1e-9]}
+}
+check model_range_refused {
+    expr {[fails {model::range $range_levels [lrange $range_gains 1 end] 100}]
+        && [fails {model::range $range_levels $range_gains 2000}]
+        && [fails {model::range [lrange $range_levels 10 end] [lrange $range_gains 10 end] 100}]
+        && [fails {model::range [lrange $range_levels 0 24] [lrange $range_gains 0 24] 100}]
+        && [fails {model::range [lreverse $range_levels] $range_gains 100}]
+        && [fails {model::range {0.1 0.2 x} {1 1000 1} 100}]}
+}
+check model_step_min_both_orders {
+    expr {[near [model::step_min {1 4 3 9}] 0.75 1e-12] && [near [model::step_min {9 3 4 1}] 0.25 1e-12]
+        && [near [model::step_min {1 2 4 8}] 2.0 1e-12]}
+}
+check model_step_min_refused {
+    expr {[fails {model::step_min {}}] && [fails {model::step_min {1}}] && [fails {model::step_min {1 0 2}}]
+        && [fails {model::step_min {1 x}}]}
+}
+
+# the model's own corners and distortion from its sine runs, on a parameter file with known corners
+proc model_parameters {path {drop ""}} {
+    set pi [expr {acos(-1.0)}]
+    set beta [expr {1.0 / 11.0}]
+    set effective [expr {2e-12 + 1e-12 * 10.0 / 11.0}]
+    set values [list c1 10e-12 c2 1e-12 c_in 0 c_out 0 c_load 2e-12 \
+        gm [expr {$effective * 2 * $pi * 10e3 / $beta}] vout_min 0.6 vout_max 1.3]
+    for {set code 0} {$code < 16} {incr code} {
+        lappend values conductance$code [expr {2 * $pi * 1e-12 * 5.0 * ($code + 1)}]
+    }
+    for {set code 0} {$code < 16} {incr code} {
+        lappend values knee$code 0
+    }
+    set channel [open $path w]
+    foreach {name value} $values {
+        if {$name ne $drop} {
+            puts $channel "$name = $value"
+        }
+    }
+    close $channel
+}
+set model_scratch [file join [file dirname [file tempfile scratch]] model_sine_[pid]]
+file mkdir $model_scratch
+model_parameters [file join $model_scratch known.params]
+model_parameters [file join $model_scratch short.params] conductance3
+check model_sine_corners_known {
+    set result [dict get [sine::corners [file join $model_scratch known.params] {3} 0.9 0.3 $model_scratch] 3]
+    expr {[near [dict get $result fhp_hz] 20.0 0.2] && [near [dict get $result flp_hz] 10e3 150]
+        && [near [dict get $result gain_db] 20.0 0.05]}
+}
+check model_sine_thd_clipped {
+    lassign [sine::thd [file join $model_scratch known.params] 3 1e3 {1e-3 0.05} 8 0.9 0.3 $model_scratch] small clipped
+    expr {$small < 0.1 && $clipped > 5.0}
+}
+check model_sine_refused {
+    expr {[fails {sine::corners [file join $model_scratch short.params] {3} 0.9 0.3 $model_scratch}]
+        && [fails {sine::corners [file join $model_scratch missing.params] {3} 0.9 0.3 $model_scratch}]}
+}
+file delete -force $model_scratch
 
 # entry scripts
 check ac_post_file {
