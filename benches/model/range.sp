@@ -21,7 +21,8 @@ Cload out 0 2p
 
 .control
 set num_threads=1
-dc Vset 0.05 2 0.05
+let top = @Vdd[dc] - 0.05
+dc Vset 0.05 $&top 0.05
 let gain = deriv(v(out)) / deriv(v(inp))
 let index = 0
 while index < length(gain)
