@@ -61,6 +61,16 @@ crossings: rtl layout
 	done; wait
 	grep -h "failed at" build/crossings/*.log || true
 
+# records too long for CI, from the model with its parameters from the model bench at each corner;
+# each writes its table to doc/records, a failed corner as failed
+.PHONY: model-codes model-thd
+
+model-codes: rtl layout
+	tclsh scripts/model_records.tcl codes doc/records/model_codes.txt
+
+model-thd: rtl layout
+	tclsh scripts/model_records.tcl thd doc/records/model_thd.txt
+
 lock:
 	$(SIGNOFF) lock
 
