@@ -91,7 +91,7 @@ if {$record eq "codes"} {
     lappend lines ""
     set header [format "%-22s" "code"]
     foreach corner $corners {
-        append header [format "%12s" "$corner (Hz)"]
+        append header [format "%16s" "$corner (Hz)"]
     }
     lappend lines $header
     set labels {}
@@ -103,7 +103,7 @@ if {$record eq "codes"} {
     foreach label $labels {
         set line [format "%-22s" $label]
         foreach corner $corners {
-            append line [format "%12s" [lindex $columns($corner) $row]]
+            append line [format "%16s" [lindex $columns($corner) $row]]
         }
         lappend lines $line
         incr row
@@ -133,14 +133,14 @@ if {$record eq "codes"} {
     lappend lines ""
     set header [format "%-22s" "amplitude (mV peak)"]
     foreach corner $corners {
-        append header [format "%14s" "$corner THD (%)"]
+        append header [format "%16s" "$corner THD (%)"]
     }
     lappend lines $header
     set row 0
     foreach amplitude $amplitudes {
         set line [format "%-22s" [expr {round($amplitude * 1e3)}]]
         foreach corner $corners {
-            append line [format "%14s" [lindex $columns($corner) $row]]
+            append line [format "%16s" [lindex $columns($corner) $row]]
         }
         lappend lines $line
         incr row

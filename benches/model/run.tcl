@@ -124,6 +124,8 @@ proc run {} {
         lappend levels $level
         lappend gains $value
     }
+
+    # the output clips where the ota's gain falls below 40 dB, a loop gain near 9 at the feedback factor of about 1/11
     lassign [model::range $levels $gains 100] vout_min vout_max
 
     # the whole amplifier as the ac bench runs it, at code 8
@@ -153,6 +155,8 @@ proc run {} {
     for {set code 0} {$code < 16} {incr code} {
         lappend parameters conductance$code [lindex $conductances $code]
     }
+
+    # slope ratio at +-300 mV taken at codes 0 and 15 only, linear over the code between, to save 28 operating points
     for {set code 0} {$code < 16} {incr code} {
         set ratio [expr {$ratio_at(0) + ($ratio_at(15) - $ratio_at(0)) * $code / 15.0}]
         lappend parameters knee$code [model::knee $ratio 0.3]
@@ -196,6 +200,8 @@ proc run {} {
     report c_out_pf [expr {$c_out * 1e12}]
     report gm_us [expr {$gm * 1e6}]
     report ota_gain_db [expr {20.0 * log10($gain)}]
+    report ota_pole_hz [expr {$ugf / $gain}]
+    report r_out_gohm [expr {$gain / $gm * 1e-9}]
     report conductance_code0_ps [expr {[lindex $conductances 0] * 1e12}]
     report conductance_code8_ps [expr {[lindex $conductances 8] * 1e12}]
     report conductance_code15_ps [expr {[lindex $conductances 15] * 1e12}]
