@@ -1,0 +1,178 @@
+`timescale 1s / 1fs
+
+module lufba_amp #(
+    parameter real STEP = 1e-6,          // fixed time step, seconds
+    parameter string PARAMS = ""         // parameter file; empty keeps the built-in typical values
+) (
+    input  real        vin,
+    input  real        vref,
+    output real        vout,
+    input  logic [3:0] code,
+    input  logic       pd,
+    input  logic       fs
+);
+
+    // typical values from the model bench at tt, overwritten by the parameter file
+    real c1 = 10.39e-12;
+    real c2 = 1.039e-12;
+    real c_in = 0.245e-12;
+    real c_out = 0.133e-12;
+    real c_load = 2e-12;
+    real gm = 13.16e-6;
+    real vout_min = 0.318;
+    real vout_max = 1.583;
+    real conductance [0:15] = '{
+        1.717e-12, 8.571e-12, 21.77e-12, 41.52e-12, 67.69e-12, 99.93e-12, 137.9e-12, 181.1e-12,
+        229.2e-12, 281.8e-12, 338.8e-12, 399.6e-12, 464.1e-12, 532.1e-12, 603.3e-12, 677.5e-12};
+    real knee [0:15] = '{
+        0.2706, 0.2788, 0.2880, 0.2983, 0.3098, 0.3231, 0.3383, 0.3562,
+        0.3776, 0.4036, 0.4365, 0.4795, 0.5393, 0.6308, 0.7964, 1.264};
+
+    // parameter file, one name = value a line, every name exactly once
+    function automatic void read_parameters(input string path);
+        int file;
+        int index;
+        int slot;
+        logic [39:0] seen;
+        string line;
+        string name;
+        real value;
+
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            $fatal(1, "lufba_amp: cannot open parameter file %s", path);
+        end
+        seen = '0;
+        while ($fgets(line, file) != 0) begin
+            if ($sscanf(line, "%s = %f", name, value) != 2) begin
+                continue;
+            end
+            if (name == "c1") begin c1 = value; slot = 0; end
+            else if (name == "c2") begin c2 = value; slot = 1; end
+            else if (name == "c_in") begin c_in = value; slot = 2; end
+            else if (name == "c_out") begin c_out = value; slot = 3; end
+            else if (name == "c_load") begin c_load = value; slot = 4; end
+            else if (name == "gm") begin gm = value; slot = 5; end
+            else if (name == "vout_min") begin vout_min = value; slot = 6; end
+            else if (name == "vout_max") begin vout_max = value; slot = 7; end
+            else if ($sscanf(name, "conductance%d", index) == 1 && index >= 0 && index < 16) begin
+                conductance[index] = value;
+                slot = 8 + index;
+            end else if ($sscanf(name, "knee%d", index) == 1 && index >= 0 && index < 16) begin
+                knee[index] = value;
+                slot = 24 + index;
+            end else begin
+                $fatal(1, "lufba_amp: unknown parameter %s in %s", name, path);
+            end
+            if (seen[slot]) begin
+                $fatal(1, "lufba_amp: %s given twice in %s", name, path);
+            end
+            seen[slot] = 1;
+        end
+        $fclose(file);
+        if (seen !== '1) begin
+            $fatal(1, "lufba_amp: parameters missing in %s (found %b)", path, seen);
+        end
+    endfunction
+
+    // loop output pole from the ota's transconductance, its output and the load
+    real beta;
+    real c_effective;
+    real tau_l;
+    real pole_feedback;
+    real pole_gain;
+
+    initial begin
+        string path;
+        path = PARAMS;
+        void'($value$plusargs("lufba_params=%s", path));
+        if (path != "") begin
+            read_parameters(path);
+        end
+        beta = c2 / (c1 + c2 + c_in);
+        c_effective = c_load + c_out + c2 * (c1 + c_in) / (c1 + c2 + c_in);
+        tau_l = c_effective / (gm * beta);
+        pole_feedback = 1 - 2 * tau_l / STEP;
+        pole_gain = 1 / (1 + 2 * tau_l / STEP);
+    end
+
+    // the charge on xn, C1 (xn - vin) + C2 (xn - vout), sets the network's output
+    real charge = 0;
+    real network = 0;
+    real across = 0;
+    real current = 0;
+    real slope = 0;
+    real capacitance = 1;
+    real pole = 0;
+    real g;
+    real k;
+    real last_vin = 0;
+    int index = 0;
+
+    // network output and pseudo-resistor current for the present charge
+    task evaluate;
+        real wanted;
+
+        // xn at vref, or off it while the output clips
+        wanted = vref - (charge - c1 * (vref - vin)) / c2;
+        if (wanted > vout_max || wanted < vout_min) begin
+            network = wanted > vout_max ? vout_max : vout_min;
+            across = network - (charge + c1 * vin + c2 * network) / (c1 + c2);
+            capacitance = c1 + c2;
+        end else begin
+            network = wanted;
+            across = wanted - vref;
+            capacitance = c2;
+        end
+
+        // pseudo-resistor law: a positive knee is a sinh law, a negative one a tanh law
+        if (k > 0) begin
+            current = g * k * $sinh(across / k);
+            slope = g * $cosh(across / k);
+        end else if (k < 0) begin
+            current = -g * k * $tanh(-across / k);
+            slope = g / ($cosh(across / k) * $cosh(across / k));
+        end else begin
+            current = g * across;
+            slope = g;
+        end
+    endtask
+
+    always begin
+        real previous_network;
+        real change;
+
+        #(STEP);
+        index = $isunknown(code) ? 0 : code;
+        g = conductance[index];
+        k = knee[index];
+
+        // power-down and fast settle: C2 shorted, C1 stores vin against vref, output at vref
+        if (pd !== 1'b0 || fs !== 1'b0) begin
+            if (fs !== 1'b0) begin
+                charge = c1 * (vref - vin);
+            end
+            network = vref;
+            pole = vref;
+            across = 0;
+            current = 0;
+            slope = g;
+            capacitance = c2;
+        end else begin
+
+            // C2 charge through the pseudo-resistor, one trapezoidal step (the bilinear transform) linearised
+            // at the last point, exact for a linear law and within a tiny fraction of the step's current otherwise
+            change = (STEP * current - STEP / 2 * slope * c1 * (vin - last_vin) / capacitance)
+                / (1.0 + STEP / 2 * slope / capacitance);
+            charge += change;
+            previous_network = network;
+            evaluate;
+
+            // output pole, bilinear
+            pole = (network + previous_network - pole_feedback * pole) * pole_gain;
+        end
+        vout = pole;
+        last_vin = vin;
+    end
+
+endmodule
