@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 BENCHES := ac noise thd supply loop startup settle function
 
-.PHONY: all rtl layout flow seq sim test test-measure signoff pr-bench settle-mismatch gmin crossings lock clean
+.PHONY: all rtl layout flow seq sim test test-measure signoff pr-bench settle-mismatch gmin crossings plots lock clean
 
 all: rtl layout
 
@@ -91,6 +91,24 @@ model-codes: rtl layout
 
 model-thd: rtl layout
 	tclsh scripts/model_records.tcl thd doc/records/model_thd.txt
+
+# the datasheet's curves, from their own runs, into doc/plots; the model's curves come from doc/records
+PLOT_CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+PLOT_CORNERS := tt ss_cold fs_hot
+PYTHON_EXE ?= python3
+
+plots: rtl layout
+	mkdir -p build/plots doc/plots
+	for corner in $(PLOT_CORNERS); do \
+	    $(SIGNOFF) sim -j 3 signoff/lufba.toml ac --corner $$corner --at code=$(PLOT_CODES) --samples 0 \
+	        --out build/plots/ac_codes_$$corner || exit 1; \
+	done
+	$(SIGNOFF) sim -j 3 signoff/lufba.toml noise --corner tt --samples 0 --out build/plots/noise_tt
+	$(SIGNOFF) sim -j 3 signoff/lufba.toml settle --corner tt --samples 0 --out build/plots/settle_tt
+	$(SIGNOFF) sim -j 3 signoff/lufba.toml thd --corner tt --at vpk=0.01,0.03,0.06,0.1 --samples 0 --out build/plots/thd_tt
+	tclsh scripts/plots.tcl build/plots doc/records doc/plots
+	$(PYTHON_EXE) scripts/layout_plot.py build/layout/lufba_core.gds \
+	    $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/plots/core.png
 
 lock:
 	$(SIGNOFF) lock

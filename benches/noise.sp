@@ -16,6 +16,8 @@ Rfs fssource fs 1k
 .control
 set num_threads=1
 noise v(vout) Vsignal dec 20 1 10k
+setplot noise1
+wrdata noise.txt inoise_spectrum
 setplot noise2
 let vn_uvrms = inoise_total * 1e6
 print vn_uvrms

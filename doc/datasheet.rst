@@ -1,0 +1,558 @@
+LUFBA datasheet
+===============
+
+LUFBA is a duty-cycled band-pass amplifier for biopotential electrodes (ECG and EEG) in SKY130. The
+electrode couples through C1 (10 pF) into the inverting input of a folded-cascode OTA, and C2 (1 pF)
+closes the loop, so the midband gain is C1/C2 (20 dB). A segmented pseudo-resistor across C2 sets the
+DC level and the high-pass corner, which a 4-bit code programs from 0.26 Hz to 107 Hz at the typical
+corner. Each segment's gate follows the average of the segment's two end nodes, so its resistance holds
+as the signal swings. The amplifier powers down between acquisition windows. After enable, a
+sequencer holds the fast-settle switches for 16 cycles of a 32.768 kHz clock, and the output is on its
+baseline within 0.11 ms.
+
+.. code-block:: text
+
+                    C1 10p                          C2 1p
+   vin ──electrode──||──┬── xn ─────────────────────||────────────┐
+                        │   ┌──[lufba_pr, 8 segments]──┐          │
+                        │   ├──────────[S1]────────────┴──────────┤
+                        └──(−)                                    │
+                            lufba_ota ────────────────────────────┴── vout ── 2 pF
+                        ┌──(+)                                    [S3 to vref in power-down]
+   vref ─────────||─────┴── xp   C1' 10p and C2' 1p to vref, lufba_pr and S2 from xp to vref
+   ibias 1 uA ─> lufba_bias ─> OTA, pseudo-resistor tails, DAC unit ─> lufba_idac (code) ─> PR and PR'
+   en, clk ─> lufba_seq ─> pd, fs
+
+The IP consists of the transistor-level amplifier ``lufba`` (hand-written SPICE, with the core
+``lufba_core`` drawn in Magic), the sequencer ``lufba_seq`` (synthesisable SystemVerilog) and the
+real-number model ``lufba_amp`` (SystemVerilog) for chip-level simulation.
+
+Sources of the figures
+----------------------
+
+Every figure names the run that made it and the netlist it was simulated on:
+
+* **extracted**: the drawn core from its layout extraction with capacitance, and the bias block, the
+  DAC, the input inverters and the sequencer's buffer cells from their schematics with junction areas
+  and estimated wire loads. This is what sign-off simulates.
+* **model**: the real-number model ``lufba_amp`` with parameters from block simulations at the same
+  corner.
+
+The runs are ``make test`` (the whole sign-off run, ``signoff run signoff/lufba.toml``, on a clean
+clone), ``make plots`` (``signoff sim`` of the ac, noise, settle and thd benches, with 16 codes at tt,
+ss_cold and fs_hot) and the model records ``make model-codes`` and ``make model-thd``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 65
+
+   * - Pin
+     - Type
+     - Description
+   * - vin
+     - analog input
+     - Electrode, at vref plus up to 300 mV of DC offset
+   * - vref
+     - analog input
+     - Reference at vdd/2 from the chip's reference buffer
+   * - vout
+     - analog output
+     - Amplifier output, drives the 2 pF sampler of the next ADC
+   * - ibias
+     - current input
+     - 1 uA reference current into the pin
+   * - pd
+     - digital input
+     - Power-down, active high
+   * - fs
+     - digital input
+     - Fast settle, active high, closes S1 across C2 and S2 from xp to vref
+   * - code0 to code3
+     - digital inputs
+     - High-pass code, static during a window (code3 is the most significant bit)
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+
+The sequencer ``lufba_seq`` has the pins clk (32.768 kHz), rst_n (asynchronous, active low), en
+(asynchronous, synchronised inside), and pd and fs, which drive the amplifier's pins of the same names.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+   * - Supply voltage vdd
+     - 1.62
+     - 1.98
+     - V
+   * - Temperature
+     - 0
+     - 70
+     - C
+   * - Electrode DC offset at vin, against vref
+     - -300
+     - 300
+     - mV
+   * - Input signal at 10 Hz, for THD under 1%
+     -
+     - 30
+     - mV peak
+   * - Load capacitance on vout
+     -
+     - 2
+     - pF
+   * - Reference current into ibias
+     - 1
+     - 1
+     - uA
+   * - Source impedance of vref, as simulated
+     -
+     - 1
+     - kOhm
+
+The electrode is modelled in every bench as 51 kOhm in parallel with 47 nF, in series with its offset.
+
+Electrical characteristics
+--------------------------
+
+Minimum, typical (tt) and maximum over the five sign-off corners: tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C), ff_hot (ff, 1.98 V, 70 C) and fs_hot (fs, 1.98 V, 70 C).
+All rows are from ``make test``, extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 10 10 10 12 14
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+   * - Midband gain, code 0
+     - 20.22
+     - 20.25
+     - 20.25
+     - dB
+     - 19.5 to 20.5
+   * - Midband gain, code 15
+     - 20.29
+     - 20.31
+     - 20.39
+     - dB
+     - 19.5 to 20.5
+   * - Gain of a 5 mV 200 Hz tone after enable, 300 mV offset
+     - 19.94
+     - 19.96
+     - 19.96
+     - dB
+     - 19.5 to 20.5
+   * - Low-pass corner, code 0
+     - 51.5
+     - 57.6
+     - 59.5
+     - kHz
+     - 10 or more
+   * - High-pass corner, code 0
+     - 0.22
+     - 0.26
+     - 0.61
+     - Hz
+     - 2 or less
+   * - High-pass corner, code 15
+     - 90.8
+     - 107.5
+     - 137.0
+     - Hz
+     - 10 or more
+   * - THD, 30 mV peak at 10 Hz, code 0
+     - 0.055
+     - 0.055
+     - 0.20
+     - %
+     - 1 or less
+   * - Input noise, 1 Hz to 10 kHz, code 0 (.noise)
+     - 11.2
+     - 11.9
+     - 14.6
+     - uVrms
+     - 20 or less
+   * - Settling after enable, codes 0 and 15, offsets of +/-300 mV
+     - 0
+     - 0
+     - 0.101
+     - ms
+     - 2 or less
+   * - Settling after a window that ended at a 300 mV output peak
+     - 0
+     - 0
+     - 0.093
+     - ms
+     - 2 or less
+   * - Phase margin
+     - 88.6
+     - 88.7
+     - 88.9
+     - degrees
+     - 60 or more
+   * - Bias start-up from power-down
+     - 84.3
+     - 95.3
+     - 103.6
+     - us
+     - 250 or less
+   * - Supply current, code 15, ibias excluded (tt only)
+     -
+     - 3.05
+     -
+     - uA
+     - 8 or less
+
+The midband gain is the largest value of the response, between 3 and 60 Hz. It lies about 0.25 dB
+above the gain at 1 kHz (19.96 dB), because the gate capacitance of the pseudo-resistor's drive turns
+the chain into an RC line. A settling time of 0 means that the output never left the 20 mV band around
+its level 200 ms after enable. The noise is a .noise estimate of the running amplifier.
+
+Mismatch, 24 fixed-seed samples (``make test``, extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Corner
+     - Mean and 3 sigma
+     - Unit
+     - Limit
+   * - High-pass corner, code 0, mean plus 3 sigma
+     - tt
+     - 0.37
+     - Hz
+     - 2 or less
+   * - High-pass corner, code 0, mean plus 3 sigma
+     - fs_hot
+     - 0.75
+     - Hz
+     - 2 or less
+   * - High-pass corner, code 15, mean minus 3 sigma
+     - tt
+     - 56.5
+     - Hz
+     - 10 or more
+   * - High-pass corner, code 15, mean minus 3 sigma
+     - ss_hot
+     - 51.6
+     - Hz
+     - 10 or more
+
+The high-pass corner's sigma is 13.7% at code 0 and 15.5% at code 15 at tt. The pair current of each
+segment is the difference of a fixed tail and the code sink, so their mismatch is amplified at high
+codes.
+
+Stretch figures (``make test``, extracted): THD for a 60 mV peak input at 10 Hz at tt is 0.76%
+(goal 1%), and the power-down current is at most 3.4 nA at fs_hot (goal 20 nA at 70 C).
+
+High-pass code
+--------------
+
+The code sets (code + 1) units of 10 nA from the DAC into both pseudo-resistors, and the corner goes as
+about (code + 1) to the power 2.3. The table gives the high-pass corner in Hz at each code, from
+``make plots`` (``signoff sim ac``, extracted). The gain stays within 20.23 to 20.39 dB and the
+low-pass corner within 49.0 to 59.5 kHz at every code and corner of the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - ss_cold
+     - tt
+     - fs_hot
+   * - 0
+     - 0.221
+     - 0.262
+     - 0.607
+   * - 1
+     - 1.17
+     - 1.34
+     - 2.08
+   * - 2
+     - 3.05
+     - 3.41
+     - 4.96
+   * - 3
+     - 5.90
+     - 6.52
+     - 9.20
+   * - 4
+     - 9.68
+     - 10.6
+     - 14.7
+   * - 5
+     - 14.3
+     - 15.7
+     - 21.4
+   * - 6
+     - 19.8
+     - 21.7
+     - 29.2
+   * - 7
+     - 26.1
+     - 28.5
+     - 38.0
+   * - 8
+     - 33.1
+     - 36.1
+     - 47.7
+   * - 9
+     - 40.7
+     - 44.4
+     - 58.3
+   * - 10
+     - 49.0
+     - 53.5
+     - 69.6
+   * - 11
+     - 57.9
+     - 63.0
+     - 81.8
+   * - 12
+     - 67.3
+     - 73.4
+     - 94.6
+   * - 13
+     - 77.1
+     - 84.2
+     - 108
+   * - 14
+     - 87.5
+     - 95.6
+     - 122
+   * - 15
+     - 98.2
+     - 107
+     - 137
+
+.. figure:: plots/response.png
+
+   Frequency response at codes 0, 8 and 15 at tt, from ``make plots`` (``signoff sim ac``), extracted.
+
+.. figure:: plots/fhp_code.png
+
+   High-pass corner against code at tt, ss_cold and fs_hot, from ``make plots`` (``signoff sim ac``, extracted, solid) and ``make model-codes`` (model, dashed).
+
+The corner at one code spreads by 2.75 times over the corners at code 0 and by 1.5 times at code 15.
+A system that needs a given corner to better than that must trim the code per chip.
+
+Enable timing and power-down
+----------------------------
+
+In power-down (pd high) every bias output is cut, S1 shorts C2, S2 ties the non-inverting input to
+vref, S3 holds vout at vref, and every segment gate of both pseudo-resistors is pulled to vss. C1 keeps
+the electrode offset as charge, so the next window does not have to charge it again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Step
+     - Time
+   * - en rises
+     - 0
+   * - pd falls, after the two-flop synchroniser
+     - 1 to 2 clock periods (31 to 61 us)
+   * - bias up
+     - at most 103.6 us after pd falls
+   * - fs falls, S1 and S2 open together
+     - 16 clock periods after pd falls (0.49 ms)
+   * - output within 20 mV of its level at 200 ms
+     - at most 0.101 ms after en
+
+If en falls during the hold, the sequencer returns to power-down and starts again on the next rise.
+The settling figures are from ``make test`` (rows settle and settle_window), extracted, with the
+sequencer in co-simulation.
+
+.. figure:: plots/enable.png
+
+   Output after enable at 1 ms with a 300 mV electrode offset, code 0, tt, from ``make plots`` (``signoff sim settle``), extracted, with the sequencer in co-simulation. The dashed lines are 20 mV either side of the level at 201 ms.
+
+Real-number model
+-----------------
+
+``lufba_amp`` (model/lufba_amp.sv) has the ports vin, vref and vout as reals, and code, pd and fs as
+logic. It advances at a fixed step (parameter STEP, 1 us by default) and contains no timer, cross or
+transition construct, so it runs in any SystemVerilog simulator with real ports (Icarus 13 here). In
+the linear range it is H(s) = -(C1/C2) s tau_h / (1 + s tau_h) / (1 + s tau_l), discretised by the
+trapezoidal rule (the bilinear transform), with tau_h = C2 / G(code) and tau_l set by the OTA's
+transconductance, its output capacitance and the load through the feedback factor. The pseudo-resistor
+current follows a law fitted to its block simulation at plus and minus 300 mV, and the output is
+limited to the OTA's range. In power-down vout is held at vref, while fs is high the charge on C2 is
+reset and C1 stores the electrode offset, as in the circuit.
+
+Its parameters (C1, C2, the OTA node capacitances, gm, the output range and G at all 16 codes) are
+written per corner by the model bench (benches/model/run.tcl, bench model) from block simulations at
+that corner: the pseudo-resistor fed by the DAC and bias block, the OTA, and the MIM units of the
+extracted core. A parameter file is given by the parameter PARAMS or the plusarg ``+lufba_params``.
+The built-in values are those of tt.
+
+The model bench also simulates the whole transistor amplifier at code 8 and compares the high-pass
+corners. Figures from the model bench (``signoff sim signoff/lufba.toml model`` at each corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model at code 8 (Hz)
+     - Transistors at code 8 (Hz)
+     - Error (%)
+   * - tt
+     - 35.04
+     - 36.08
+     - 2.88
+   * - ss_cold
+     - 32.21
+     - 33.11
+     - 2.71
+   * - ss_hot
+     - 29.79
+     - 30.62
+     - 2.70
+   * - ff_hot
+     - 39.78
+     - 41.16
+     - 3.35
+   * - fs_hot
+     - 46.13
+     - 47.73
+     - 3.37
+
+The limit is 15%. The model's midband gain is 19.99 dB against 20.25 to 20.31 dB on the transistors,
+because it leaves out the rise that the drive's gate capacitance gives near the corner.
+
+The model's high-pass corner at every code at tt, ss_cold and fs_hot is recorded by ``make model-codes``
+in doc/records/model_codes.txt, and its THD against input amplitude (10 to 100 mV peak at 10 Hz,
+code 0, tt) by ``make model-thd`` in doc/records/model_thd.txt. Both are drawn with the transistor
+figures in the curves below. Model figures stand only where the model's equations hold, because it
+leaves out the OTA's own distortion, noise, switch charge injection and bias start-up.
+
+Sequencer
+---------
+
+``lufba_seq`` (rtl/lufba_seq.sv) synchronises en with two flops and drives pd and fs straight from its
+two state flops, so neither output can glitch. Reset (rst_n low) is asynchronous and puts the amplifier
+in power-down.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 60
+
+   * - State
+     - pd
+     - fs
+     - Meaning
+   * - OFF
+     - 1
+     - 1
+     - Power-down, entered on reset and on the third clock edge after en falls
+   * - SETTLE
+     - 0
+     - 1
+     - Running with the fast-settle switches closed, for exactly 16 clock edges
+   * - RUN
+     - 0
+     - 0
+     - Amplifying
+
+pd falls on the third rising clock edge after en rises, 2 to 3 clock periods later, and fs falls
+exactly 16 edges after pd. fs never falls before pd, and pd never rises while fs is low. A pulse of en
+shorter than the hold, or an en drop during the hold, returns the sequencer to OFF, and the next rise
+starts the hold again.
+
+The self-checking testbench (benches/seq/lufba_seq_tb.sv, bench seq, ``make seq``) runs the sequencer
+with the model under a clock that never stops, en at seven phases of the clock, pulses of 0 to 18
+edges, drops inside the hold, reset inside the hold and inside a window, and a 300 mV electrode offset.
+It counts 0 failed checks over 36,888 clock edges. Note that the model returns to its baseline as soon
+as fs falls, because it has no switch charge injection and no bias start-up, so the 2 ms settling check
+there shows the order of pd, fs and the offset storage, and the transistor rows settle and
+settle_window show the settling itself. The reset test (benches/seq/lufba_seq_reset_tb.sv) finds no
+unknown or floating value on pd, fs, the state, the synchroniser or the counter at 174 points after
+reset, with the clock started before, during and after reset.
+
+The sequencer goes through the kit's stock OpenROAD flow on sky130hd (flow/lufba_seq.tcl, bench flow,
+``make flow``) with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries and a 5%
+derate. The routed block has no routing, antenna or DRC violation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure (``make flow``)
+     - Value
+     - Unit
+   * - Cells (fill and taps excluded)
+     - 29
+     -
+   * - Cell area
+     - 350
+     - um2
+   * - Die
+     - 34.8 by 34.8
+     - um
+   * - Worst setup slack, slow corner
+     - 1.41
+     - ns
+   * - Worst setup slack, fast corner
+     - 1.82
+     - ns
+   * - Worst hold slack, slow corner
+     - 0.65
+     - ns
+   * - Worst hold slack, fast corner
+     - 0.16
+     - ns
+
+The clock is constrained at its real period of 30.5 us, so the setup figure is set by the 2 ns bound
+placed on en and rst_n into their first flops. The slow library lies outside the supply range on the
+low side (1.60 V against 1.62 V) and is pessimistic, while the fast library's 1.95 V is the kit's
+highest, just under the 1.98 V supply limit.
+
+Integration notes
+-----------------
+
+The reference vref must sit at vdd/2. Every bench drives it through 1 kOhm, and a buffer with a higher
+output impedance has not been simulated. The fast-settle switch S2 and the power-down switch S3 both
+return to vref, so the reference buffer sees the charge of C1' and of the load at each enable and
+power-down edge.
+
+The amplifier needs exactly 1 uA into ibias, from a reference that stays on or starts with the
+amplifier. Its supply current of 3.05 uA at tt and code 15 excludes that reference.
+
+The load on vout is a 2 pF sampler. With it the low-pass corner is at least 49.0 kHz at every code of
+the code table (``make plots``), and a larger load lowers it.
+
+The code pins are static in every bench, and a code change during a window has not been simulated.
+The sequencer's clock must run whenever en can change, because pd and fs change only on its edges.
+
+Curves
+------
+
+.. figure:: plots/thd.png
+
+   THD at 10 Hz against input amplitude, code 0, tt, from ``make model-thd`` (model) and ``make plots`` (``signoff sim thd``, extracted). Above about 60 mV the output reaches the OTA's range.
+
+.. figure:: plots/noise.png
+
+   Input-referred noise density at code 0, tt, from ``make plots`` (``signoff sim noise``, .noise), extracted.
+
+.. figure:: plots/core.png
+
+   The drawn core (414 by 170 um), from build/layout/lufba_core.gds of ``make layout``, drawn by ``make plots``. The capacitor array is at the top left, the OTA and the switches at the right, and PR' and PR below, left to right.

@@ -61,13 +61,24 @@ gain of 20.22 to 20.25 dB over the five corners on its block bench with bench bi
 extraction. That run ends in SIGNOFF PASS. Its notes name the OTA, PR and switches as not laid out,
 because they are drawn inside lufba_core and have no layout of their own.
 
+The real-number model agrees with the transistors on the high-pass corner at code 8 within 2.7 to
+3.4% over the five corners (row model_hp, limit 15%, bench model). The sequencer's self-checking
+testbench around the model counts no failed check, its reset test finds no unknown output (rows
+seq_bench and seq_reset, bench seq), and the sequencer routed by the stock OpenROAD flow on sky130hd
+has a worst setup slack of 1.41 ns, a worst hold slack of 0.16 ns and no routing, antenna or DRC
+violation at the slow and fast corners with a 5% derate (rows flow_setup, flow_hold and
+flow_violations, bench flow). Four planted faults are caught: pr_bias_swapped (row hp_code0),
+dac_bit3_halved (row hp_code_monotonic of the model bench), seq_hold_short (row seq_bench) and, in the
+core's configuration, caps_dummy_column (LVS).
+
 Of the stretch rows, THD for a 60 mV peak input at tt is 0.76% against a goal of 1%, and the power-down
-current is 3.4 nA at fs_hot against a goal of 20 nA. The rows of the real-number model, the
-sequencer's own bench and its flow are not built yet. What is not met or not built is listed in
-`signoff/pending`, which every CI run prints. `make test` took 26 minutes on a clean clone on 8 cores.
+current is 3.4 nA at fs_hot against a goal of 20 nA. What is not met is listed in `signoff/pending`,
+which every CI run prints: four budgets of the plan for the pseudo-resistor, each with its best figure
+and the attempts recorded in doc/design_notes.rst. `make test` took 26 minutes on a clean clone on
+8 cores before the model, the sequencer's benches and the flow were added.
 Longer sweeps are make targets whose results are recorded in the documents: the crossings
 (doc/crossings.rst), the settle run over 24 mismatch samples and the gmin check
-(doc/design_review.rst).
+(doc/design_review.rst), and the model's code table and distortion (doc/records).
 
 ## Ports
 
@@ -94,6 +105,7 @@ Longer sweeps are make targets whose results are recorded in the documents: the 
 | spice/lufba_core.spice | lufba_core | OTA and the feedback network with 44 MIM units of 0.5 pF |
 | spice/lufba.spice | lufba | core, DAC, bias and the input inverters |
 | rtl/lufba_seq.sv | lufba_seq | two-flop synchroniser, hold counter, pd and fs |
+| model/lufba_amp.sv | lufba_amp | real-number model of the whole amplifier, parameters per corner from block simulations |
 
 The core (lufba_core) is drawn. layout/lufba_core.tcl places and wires the cells that layout/ota.tcl,
 layout/pr.tcl, layout/caps.tcl and layout/fsw.tcl draw from the kit's Magic device generators, and
@@ -120,19 +132,27 @@ core and one row on its own block bench):
 
     make test
 
-Other targets are `make layout` (the core's GDS in build/layout), `make pr-bench` (pseudo-resistor
+Other targets are `make layout` (the core's GDS in build/layout), `make seq` (the sequencer's reset
+test and self-checking testbench in Icarus), `make flow` (the sequencer through the stock OpenROAD
+flow on sky130hd, into build/flow), `make model-codes` and `make model-thd` (the model's high-pass
+corner at every code at three corners and its THD against amplitude, into doc/records), `make plots`
+(the datasheet's curves, into doc/plots), `make pr-bench` (pseudo-resistor
 block bench at tt, ss_cold and ff_hot), `make settle-mismatch` (settle at code 0 over 24 mismatch
 samples at tt), `make gmin` (the code 0 corner and the settle time with gmin lowered from 1e-15 to
 1e-16 S) and `make crossings` (each block's shortest bench and the ac bench at the seven corner
 crossings, recorded in doc/crossings.rst).
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 (with d_cosim),
-Icarus Verilog 13, Tcl 8.6, Magic and the sky130A PDK under `$PDK_ROOT`. The last line of a `signoff run` is
+Icarus Verilog 13, Tcl 8.6, Magic, OpenROAD, Yosys, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`
+and the sky130A PDK under `$PDK_ROOT`. `make plots` also needs gnuplot and the klayout module of
+`$PYTHON_EXE`. The last line of a `signoff run` is
 its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
 ## Documents
 
-doc/design_review.rst holds the review findings and the run that covers each. doc/design_notes.rst
+doc/datasheet.rst is the reference manual of the IP, with its pins, operating conditions, electrical
+table, code table, enable timing, model, sequencer and integration notes, and the curves in doc/plots
+(drawn by `make plots` from its own runs and from the model records in doc/records). doc/design_review.rst holds the review findings and the run that covers each. doc/design_notes.rst
 holds the design failures met so far, with their causes and fixes. doc/pseudo_resistor.rst describes the
 pseudo-resistor and its drive, and doc/crossings.rst the runs at the corner crossings.
