@@ -401,7 +401,8 @@ reset and C1 stores the electrode offset, as in the circuit.
 Its parameters (C1, C2, the OTA node capacitances, gm, the output range and G at all 16 codes) are
 written per corner by the model bench (benches/model/run.tcl, bench model) from block simulations at
 that corner: the pseudo-resistor fed by the DAC and bias block, the OTA, and the MIM units of the
-extracted core. A parameter file is given by the parameter PARAMS or the plusarg ``+lufba_params``.
+extracted core. A parameter file is given by the plusarg ``+lufba_params=FILE`` or by a literal string in the
+parameter PARAMS (Icarus 13 cannot bind PARAMS to a parameter of the enclosing module).
 The built-in values are those of tt.
 
 The model bench also simulates the whole transistor amplifier at code 8 and compares the high-pass

@@ -238,3 +238,31 @@ and pd and fs read known while sync stays unknown. The reset test now checks the
 too, and counts 12 unknowns on that copy. It drives rst_n from unknown to 0, so that the asynchronous
 reset sees an edge, because a reset held low from time 0 leaves the flops unknown until the first
 clock edge in Icarus, which is a fault of the testbench and not of the design.
+
+Output range sweep of the model bench past the supply
+-----------------------------------------------------
+
+At ss_cold and ss_hot (1.62 V) the model bench's OTA range sweep ran to 2 V. Once the output sat at
+the supply, the servo's input stopped moving, and the gain, a ratio of derivatives, divided by zero,
+so the bench exited with an error at both corners (``signoff sim`` of bench model). The sweep now ends
+50 mV below the supply.
+
+Operating points of the pseudo-resistor deck only by gmin stepping
+------------------------------------------------------------------
+
+Every operating point of the deck with bias, DAC and pseudo-resistor fell back to dynamic gmin stepping,
+about 1000 iterations or 3 to 5 s at tt, even from the previous point of a sweep and with looser
+tolerances, KLU, or raised iteration limits. A 61-point DC sweep took 4.2 minutes for one code
+(scratch decks). The model bench therefore takes each code's conductance from a one-point ac analysis,
+one operating point a code, and the slope at plus and minus 300 mV only at codes 0 and 15, with the
+codes between interpolated. Its pseudo-resistor deck takes about 95 s.
+
+Model step cost in Icarus
+-------------------------
+
+The first model solved the charge on C2 by Newton iterations at every step and took about 45 us of
+vvp time a step. One linearised trapezoidal step brought that to about 19 us, and a time step chosen
+for each test frequency (at least 100 a period) brought the model's runs at 16 codes to about 25 s
+(bench model). Icarus 13 also cannot bind a parameter of an enclosing module to the model's string
+parameter PARAMS ("Unable to bind variable"), so the benches give the parameter file with the plusarg
+``+lufba_params``.
