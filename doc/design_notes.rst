@@ -266,3 +266,115 @@ for each test frequency (at least 100 a period) brought the model's runs at 16 c
 (bench model). Icarus 13 also cannot bind a parameter of an enclosing module to the model's string
 parameter PARAMS ("Unable to bind variable"), so the benches give the parameter file with the plusarg
 ``+lufba_params``.
+
+Large-signal conductance of the pseudo-resistor
+-----------------------------------------------
+
+The plan allows 1.3 for the large-signal over the small-signal conductance at 300 mV. These attempts
+were scratch runs on the schematic with a five-point copy of ``pr_block`` (operating points at 0,
+plus and minus 10 mV and plus and minus 300 mV), which gives the same ratios as ``pr_block`` at
+ss_cold in a thirtieth of the time, because every point of ``pr_block``'s sweep goes through gmin
+stepping (14 minutes a corner on the schematic). Gain and corners are from ``ac`` at the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - Ratio at +300 mV, code 0, ss_cold / sf_cold / fs_low_hot
+     - Gain, highest (dB)
+     - Devices
+   * - Eight segments of eight units, eight lower diode units, as built
+     - 1.31 / 1.35 / 1.34
+     - 20.34
+     - 371
+   * - Sixteen segments of four units
+     - 1.12 / 1.15 / 1.36
+     - not run
+     - 651
+   * - Twelve segments of six units
+     - 1.17 / 1.20 / 1.31
+     - not run
+     - 519
+   * - Sixteen segments of eight units, four lower diode units
+     - 1.11 / 1.14 / 1.22
+     - 20.62
+     - 651
+   * - Twelve segments of eight units, six lower diode units
+     - 1.16 / 1.19 / 1.24
+     - 20.47
+     - 519
+
+At the cold corners the ratio is each segment's sinh(v / 2 UT) times the pair's soft minimum, which
+falls with the voltage across a segment. At fs_low_hot it does not fall with more segments, because
+the end segment at +300 mV sits near vdd where the body effect is smallest, and the lower diode at
+about 30 pA a unit leaves saturation there. A denser lower diode cures that. More segments put more
+pair gate capacitance along the chain, which raises the gain near the corner, so sixteen segments
+break the gain row and twelve leave 0.03 dB on the schematic. Code 15 stays at 1.38 at sf_cold,
+where the code sink is starved. Twelve segments with six lower diode units meet the budget at code 0
+on the schematic, at 148 more devices a pseudo-resistor and about 42 nA more at code 15. They were
+not drawn, and the extracted core, whose wiring adds capacitance along the chain, was not run with
+them.
+
+Code 0 corner raised by junction leakage at 70 C
+------------------------------------------------
+
+The code 0 corner spans 3.47 times over the five corners on the schematic (``ac``, 0.229 Hz at
+ss_cold to 0.796 Hz at fs_hot), against 1.52 times at code 15. A scratch operating point of the ac
+bench shows 31 mV across the pseudo-resistor at ss_cold and 0.33 to 0.42 V at the hot corners. The
+p+ diffusions of the resistor units leak into the well on vdd, and the inverting input has no other
+DC path, so the chain's whole leakage leaves through the vout end and biases the chain where its
+conductance is higher. Code 15 is four hundred times more conductive and does not move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (scratch, schematic)
+     - Code 0, lowest to highest (Hz)
+     - Spread
+   * - As built
+     - 0.229 to 0.796
+     - 3.47
+   * - Lower diode at twice the density, sixteen segments
+     - 0.249 to 0.814
+     - 3.26
+   * - Pair and upper diode at 0.5/8 um
+     - 0.155 to 0.689
+     - 4.45
+   * - Inner diffusions of the resistor units halved
+     - 0.229 to 0.503
+     - 2.20
+   * - Inner diffusions at 0.11 um2, segment ends shared
+     - 0.229 to 0.445
+     - 1.95
+
+The drawn core already shares one diffusion in each pair of units, which is why the extracted spread
+is 2.75. Drawing each segment's resistor as one unbroken stack would bring the spread near 2. The last
+two rows only edit the schematic's junction estimates, so only an extraction of a redrawn core can
+confirm them, and leakage doubles about every 10 C, so the margin would be thin.
+
+Shared sink reference and the corner mismatch
+---------------------------------------------
+
+Over 24 samples at tt on the schematic (``ac``), sigma is 15.3% at code 0 and 16.7% at code 15.
+Every segment's diode current is set by one sink reference of two units, and its error also enters
+the pair current as the difference of the code tail and the sink, so it does not average over the
+segments.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (scratch, schematic)
+     - Sigma, code 0 / code 15
+   * - As built
+     - 15.3% / 16.7%
+   * - Sink reference as eight branches of four series units, same current
+     - 10.5% / 7.3%
+   * - Segment code tail and sink as two branches of eight series units
+     - not run / 15.7%
+   * - DAC unit at four times the gate area
+     - 14.4% / not run
+
+The larger reference also matches the stacked sinks better, which raises the corner by 54% at code 0
+and 16% at code 15 (code 0 reaches 0.92 Hz at fs_hot on the schematic, inside the plan's 1.2 Hz but
+with less margin), so the tail needs a retune, not yet measured, before the change can be kept. With 24 samples a sigma carries
+about 15% of relative uncertainty, so 10.5% at code 0 cannot be told from 10%.
