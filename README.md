@@ -74,8 +74,10 @@ core's configuration, caps_dummy_column (LVS).
 Of the stretch rows, THD for a 60 mV peak input at tt is 0.76% against a goal of 1%, and the power-down
 current is 3.4 nA at fs_hot against a goal of 20 nA. What is not met is listed in `signoff/pending`,
 which every CI run prints: four budgets of the plan for the pseudo-resistor, each with its best figure
-and the attempts recorded in doc/design_notes.rst. `make test` took 26 minutes on a clean clone on
-8 cores before the model, the sequencer's benches and the flow were added.
+and the attempts recorded in doc/design_notes.rst. `make test` took 75 minutes on a clean clone on
+8 cores (`.ci/run`, ending in SIGNOFF PASS for both configurations), with a scratch simulation sharing
+two cores for its first half. The settle_window run at ss_cold and the five runs of the model bench
+under the planted DAC fault are the longest parts, and the run is over the 30 minutes that CI aims at.
 Longer sweeps are make targets whose results are recorded in the documents: the crossings
 (doc/crossings.rst), the settle run over 24 mismatch samples and the gmin check
 (doc/design_review.rst), and the model's code table and distortion (doc/records).
