@@ -93,15 +93,9 @@ module lufba_seq_tb;
     realtime pd_fall_time = 0;
     realtime pd_rise_time = 0;
 
-    always @(posedge en) begin
-        if (rst_n === 1'b1) begin
-            start_edges = edges;
-            start_time = $realtime;
-        end
-    end
-
-    always @(posedge rst_n) begin
-        if (en === 1'b1) begin
+    // an enable counts from whichever of en and rst_n rises last
+    always @(posedge en or posedge rst_n) begin
+        if (en === 1'b1 && rst_n === 1'b1) begin
             start_edges = edges;
             start_time = $realtime;
         end
