@@ -1,6 +1,7 @@
 namespace eval thd {}
 
-proc thd::harmonics {times values f0 cycles harmonics} {
+# the last whole cycles, resampled uniformly at points a cycle
+proc thd::window {times values f0 cycles points} {
     wrdata::check $times $values
     set count [llength $times]
     if {![string is double -strict $f0] || !($f0 > 0)} {
@@ -9,18 +10,12 @@ proc thd::harmonics {times values f0 cycles harmonics} {
     if {![string is integer -strict $cycles] || $cycles < 1} {
         error "bad cycle count: $cycles"
     }
-    if {![string is integer -strict $harmonics] || $harmonics < 1} {
-        error "bad harmonic count: $harmonics"
-    }
-
-    # last whole cycles, resampled uniformly
     set period [expr {1.0 / $f0}]
     set stop [lindex $times end]
     set start [expr {$stop - $cycles * $period}]
     if {$start < [lindex $times 0] - 1e-9 * $period} {
         error "record shorter than $cycles cycles of $f0 Hz"
     }
-    set points [expr {max(256, 8 * $harmonics)}]
     set step [expr {$period / $points}]
     set samples {}
     set j 0
@@ -39,6 +34,15 @@ proc thd::harmonics {times values f0 cycles harmonics} {
             lappend samples $v1
         }
     }
+    return $samples
+}
+
+proc thd::harmonics {times values f0 cycles harmonics} {
+    if {![string is integer -strict $harmonics] || $harmonics < 1} {
+        error "bad harmonic count: $harmonics"
+    }
+    set points [expr {max(256, 8 * $harmonics)}]
+    set samples [thd::window $times $values $f0 $cycles $points]
 
     # one dft bin per harmonic, as peak amplitudes
     set pi [expr {acos(-1.0)}]
@@ -73,4 +77,17 @@ proc thd::percent {times values f0 cycles harmonics} {
         set power [expr {$power + $amplitude * $amplitude}]
     }
     return [expr {100.0 * sqrt($power) / $fundamental}]
+}
+
+# change of the mean from the first to the last of the measured cycles, which shows whether the output has settled
+proc thd::drift {times values f0 cycles} {
+    set points 256
+    set samples [thd::window $times $values $f0 $cycles $points]
+    set first 0.0
+    set last 0.0
+    foreach early [lrange $samples 0 $points-1] late [lrange $samples end-[expr {$points - 1}] end] {
+        set first [expr {$first + $early}]
+        set last [expr {$last + $late}]
+    }
+    return [expr {($last - $first) / $points}]
 }

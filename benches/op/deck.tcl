@@ -48,8 +48,11 @@ proc deck::circuits {} {
     return [junction::circuits "[deck::read $env(SIGNOFF_NETLIST)]\n$top"]
 }
 
-proc deck::top {title code gmin control} {
+proc deck::top {title code gmin control {netlist ""}} {
     global env root
+    if {$netlist eq ""} {
+        set netlist $env(SIGNOFF_NETLIST)
+    }
     set top [deck::read [file join $root spice lufba.spice]]
     set top [regsub -all -line {^\.include spice/lufba_core\.spice$} $top ""]
     set fixture [deck::read [file join $root benches fixture.spice]]
@@ -58,7 +61,7 @@ proc deck::top {title code gmin control} {
     }
     return "$title
 .include \"$env(SIGNOFF_HEADER)\"
-.include \"$env(SIGNOFF_NETLIST)\"
+.include \"$netlist\"
 .param code=$code offset=0.3
 $fixture
 X1 vin vref vout ibias pd fs code0 code1 code2 code3 vdd vss lufba

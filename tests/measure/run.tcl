@@ -98,6 +98,25 @@ check thd_harmonic_amplitudes {
     lassign [thd::harmonics $times $values 10.0 4 3] first second third
     expr {[near $first 0.03 0.0003] && [near $second 0.0003 0.00001] && [near $third 0.00015 0.00001]}
 }
+check thd_drift {
+    lassign [load thd.txt] times values
+    set ramped {}
+    foreach t $times v $values {
+        lappend ramped [expr {$v + 0.01 * $t}]
+    }
+    expr {[near [thd::drift $times $values 10.0 4] 0.0 1e-6] && [near [thd::drift $times $ramped 10.0 4] 0.003 1e-5]}
+}
+check thd_post_unsettled {
+    lassign [load thd.txt] times values
+    set channel [file tempfile path]
+    foreach t $times v $values {
+        puts $channel "$t [expr {$v + 0.01 * $t}]"
+    }
+    close $channel
+    set result [refused thd_post.tcl $path 10 4]
+    file delete $path
+    set result
+}
 check tone_post_file {
     lassign [post tone_post.tcl [file join $cases thd.txt] 10 4 0.003] status output
     expr {$status == 0 && [near [figure $output gain_db] 20.0 0.01]}
