@@ -12,7 +12,7 @@ Vsignal elsource elbase sin(0 5m 200 0)
 Vclock clocksource 0 pulse(0 {vdd} {period/4} 20n 20n {period/2 - 20n} {period} 100)
 Venable enablesource 0 pwl(0 0 {tenable} 0 {tenable + 10n} {vdd})
 
-.option reltol=1e-4 abstol=1e-15
+.option reltol=1e-4 abstol=1e-15 klu
 
 .control
 set num_threads=1

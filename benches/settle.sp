@@ -12,15 +12,20 @@ Vsignal elsource elbase 0
 Vclock clocksource 0 pulse(0 {vdd} {period/4} 20n 20n {period/2 - 20n} {period} 100)
 Venable enablesource 0 pwl(0 0 {tenable} 0 {tenable + 10n} {vdd})
 
-.option reltol=1e-4 abstol=1e-15
+* klu gives the default solver's waveform within 1 uV (settle, tt, code 0) in two thirds of its time
+.option reltol=1e-4 abstol=1e-15 klu
 
 .control
 set num_threads=1
-save vout
+save vout vref
 
 * d_cosim opens its vvp from the working folder when the run starts, and lower-cases the model line
 shell cp $ROOT/build/rtl/lufba_seq.vvp lufba_seq.vvp
 tran 5u 201.5m 0 50u
+meas tran vfinal find v(vout) at=201m
+meas tran vreffinal find v(vref) at=201m
+let final_mv = (vfinal - vreffinal) * 1e3
+echo "final_mv = $&final_mv"
 wrdata settle.txt v(vout)
 .endc
 .end

@@ -15,7 +15,7 @@ Vclock clocksource clocklater pulse(0 {vdd} {period/4} 20n 20n {period/2 - 20n} 
 Vclocklater clocklater 0 pulse(0 {vdd} {tfall - 4*period} 20n 20n {period/2 - 20n} {period} 120)
 Venable enablesource 0 pwl(0 0 {tenable} 0 {tenable + 10n} {vdd} {tfall} {vdd} {tfall + 10n} 0 {tagain} 0 {tagain + 10n} {vdd})
 
-.option reltol=1e-4 abstol=1e-15
+.option reltol=1e-4 abstol=1e-15 klu
 
 .control
 set num_threads=1
@@ -28,6 +28,10 @@ meas tran vpeak find v(vout) at=26.9m
 meas tran vbase find v(vref) at=26.9m
 let peak_mv = (vpeak - vbase) * 1e3
 print peak_mv
+meas tran vfinal find v(vout) at=228m
+meas tran vreffinal find v(vref) at=228m
+let final_mv = (vfinal - vreffinal) * 1e3
+echo "final_mv = $&final_mv"
 wrdata settle_window.txt v(vout)
 .endc
 .end

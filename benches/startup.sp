@@ -27,7 +27,7 @@ Rfs fssource fs 1k
 Vfsb fsbsource 0 0
 Rfsb fsbsource fsb 1k
 
-.option reltol=1e-4 abstol=1e-15 method=gear
+.option reltol=1e-4 abstol=1e-15 method=gear klu
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ Rpd pdsource pd 1k
 Vfs fssource 0 pwl(0 {vdd} 600u {vdd} 600.01u 0 20m 0 20.00001m {vdd})
 Rfs fssource fs 1k
 
-.option reltol=1e-4 abstol=1e-15
+.option reltol=1e-4 abstol=1e-15 klu
 
 .control
 set num_threads=1

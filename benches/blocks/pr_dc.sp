@@ -36,7 +36,7 @@ foreach code 0 15
   echo "ratio_neg_code$code = $&ratio_neg"
 
   * worst headroom over the sweep, the end segment sees the full swing
-  let tail = vecmin(v(vdd) - v(x1.xs8.y))
+  let tail = vecmin(v(vdd) - v(x1.xs8.xd.y))
   let sink = vecmin(v(x1.xs8.g))
   echo "tail_headroom_code$code = $&tail"
   echo "sink_headroom_code$code = $&sink"

@@ -48,14 +48,21 @@ proc deck::circuits {} {
     return [junction::circuits "[deck::read $env(SIGNOFF_NETLIST)]\n$top"]
 }
 
-proc deck::top {title code gmin control} {
-    global env root
+# the benches' fixture with the top subcircuit written into it, so the netlist that signoff gives holds the rest
+proc deck::fixture {} {
+    global root
     set top [deck::read [file join $root spice lufba.spice]]
     set top [regsub -all -line {^\.include spice/lufba_core\.spice$} $top ""]
     set fixture [deck::read [file join $root benches fixture.spice]]
     if {![regsub -line {^\.include spice/lufba\.spice$} $fixture [string map {\\ \\\\ & \\&} $top] fixture]} {
         error "benches/fixture.spice does not include the top subcircuit"
     }
+    return $fixture
+}
+
+proc deck::top {title code gmin control} {
+    global env
+    set fixture [deck::fixture]
     return "$title
 .include \"$env(SIGNOFF_HEADER)\"
 .include \"$env(SIGNOFF_NETLIST)\"
