@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 BENCHES := ac noise thd supply loop startup settle function
 
-.PHONY: all rtl layout flow seq sim test test-measure signoff pr-bench settle-mismatch gmin crossings plots lock clean
+.PHONY: all rtl layout flow seq sim test test-measure signoff pr-bench settle-mismatch settle-leak gmin crossings plots lock clean
 
 all: rtl layout
 
@@ -63,9 +63,15 @@ pr-bench:
 settle-mismatch: rtl
 	$(SIGNOFF) sim signoff/lufba.toml settle --corner tt --samples 24 --at code=0
 
-# code 0 corner and settle time with one decade less gmin
+# the leakage benches at one and two decades less gmin, the others at one, into doc/records/gmin.txt
 gmin: rtl
 	tclsh scripts/gmin.tcl
+
+# the leakage-difference settle case at the hot corners that CI leaves out for its time
+settle-leak: rtl layout
+	for corner in ff_hot fs_hot; do \
+	    $(SIGNOFF) sim signoff/lufba.toml settle_leak --corner $$corner || exit 1; \
+	done
 
 # shortest block benches and the ac bench at the crossings that the ranges allow, once, outside CI;
 # each corner's figures land in build/crossings/CORNER.log, failures too
