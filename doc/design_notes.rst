@@ -378,3 +378,64 @@ The larger reference also matches the stacked sinks better, which raises the cor
 and 16% at code 15 (code 0 reaches 0.92 Hz at fs_hot on the schematic, inside the plan's 1.2 Hz but
 with less margin), so the tail needs a retune, not yet measured, before the change can be kept. With 24 samples a sigma carries
 about 15% of relative uncertainty, so 10.5% at code 0 cannot be told from 10%.
+
+Inputs pulled off the reference by junction leakage
+---------------------------------------------------
+
+At 70 C the operating point of the inputs was set by junction leakage, which no corner or mismatch
+sample bounds. Every p+ diffusion of the resistor chain sits in the n-well on vdd and is reverse biased
+by about 0.9 V, so each leaks into its node. The inverting input xn and the chain on xp have no other
+DC path, so the chain's whole leakage leaves through vout or vref and biases the chain by the drop that
+it needs to carry it. The signed-off chain of 64 units of 1/8 um a side, each with its own pair of
+diffusions, carried 2.6 pA gross at ss_hot and stood 416 mV off vref, which left the OTA's tail 184 mV.
+
+The leakage scales with the diffusion's area and perimeter, not with the device's size, so the fix
+is fewer diffusions. Each segment now has one resistor device of 0.42/20 um, the longest that the kit
+bins for pfet_01v8_lvt, and the eight devices form one strip with a shared diffusion at each inner node.
+The lower diode uses the same device, so the weak-inversion law still cancels. The input switches S1
+and S2 were transmission gates. The n+ drain of the NMOS half leaks about six times the p+ drain of the
+PMOS half at 70 C, into the substrate and of the opposite sign. It nearly cancels the chain's net
+current at ss_hot but adds to the gross current, whose shot noise is what the noise budget sees. Both
+switches only ever pass vref, where a low-threshold PMOS conducts at every corner, so they are now
+PMOS alone, at minimum width.
+
+.. list-table:: Operating point at ss_hot, code 0, gmin 1e-17 S (op bench, schematic)
+   :header-rows: 1
+
+   * - Chain and switches
+     - v(xp) - v(vref) (mV)
+     - Gross current on xn (fA)
+     - Tail headroom (mV)
+   * - 64 units a side, transmission gates (signed-off)
+     - 415.6
+     - 2565
+     - 184
+   * - One 0.42/20 um device a segment, transmission gates
+     - 17.8
+     - 199.9
+     - not recorded
+   * - One 0.42/20 um device a segment, PMOS switches
+     - 27.4
+     - 75.1
+     - 559
+
+The remaining gross current on each input is 75 fA at every hot corner (ff_hot 75.2 fA, fs_hot
+75.2 fA) and 0.78 fA at tt, with v(xp) - v(vref) of 22.6 mV at ff_hot and 16.9 mV at fs_hot. At 85 C it
+is 309 fA and 103.8 mV at ss_hot, with 517 mV on the tail, so the 85 C ac rows keep their limits.
+A fifth of the gross current added into xn alone (the settle_leak bench) leaves the output 2.5 mV off
+vref 200 ms after enable at ss_hot, offset +0.3 V, and does not lengthen the settling.
+
+BSIM4 puts gmin across every junction, in the direction of the leakage. At the configuration's
+1e-15 S the 64-unit chain's 128 junctions added 0.1 to 0.15 pA, the size of the whole budget, so the
+op and settle_leak benches run at 1e-17 S. At ss_hot, 1e-18 S and 1e-19 S move the op figures by
+-0.13% and -0.14% (27.32 mV and 27.317 mV against 27.355 mV). ``make gmin`` repeats this for every
+figure of both benches into doc/records/gmin.txt.
+
+Long transients with KLU
+------------------------
+
+The 200 ms settle runs were the longest of CI. KLU in place of the default sparse solver ran the settle
+bench at tt, code 0, offset +0.3 V, in 105 s against 153 s, with a settle time of 0 ms in both, a
+final level of -0.1024 mV against -0.1027 mV, and at most 0.3 uV between the two waveforms. The
+transient benches (settle, settle_window, startup, supply, function) run with ``klu``. The noise bench
+does not, since KLU does not serve .noise.
