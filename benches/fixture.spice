@@ -1,10 +1,18 @@
 .include spice/lufba.spice
 
-* supply, the reference current has its own source so it stays out of the supply current
+* supply
 Vdd vdd 0 {vdd}
 Vss vss 0 0
+
+* the 1 ua reference as the output of an upstream pmos mirror, with its compliance, so that it stops when
+* the bias block opens its path in power-down; the mirror's diode and output have supplies of their own,
+* which keep the reference out of the running supply current and let its output branch be counted in power-down
+* w=10 l=10 so that the mirror's own mismatch barely moves the reference
 Vbiassupply biassupply 0 {vdd}
-Ibias biassupply ibias 1u
+Vbiasoutput biasoutput 0 {vdd}
+Ibias biasgate 0 1u
+XBIASD biasgate biasgate biassupply biassupply sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XBIASO ibias biasgate biasoutput biasoutput sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * reference buffer output
 Vref refsource 0 {vdd/2}

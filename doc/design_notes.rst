@@ -439,3 +439,22 @@ bench at tt, code 0, offset +0.3 V, in 105 s against 153 s, with a settle time o
 final level of -0.1024 mV against -0.1027 mV, and at most 0.3 uV between the two waveforms. The
 transient benches (settle, settle_window, startup, supply, function) run with ``klu``. The noise bench
 does not, since KLU does not serve .noise.
+
+Reference sunk in power-down
+----------------------------
+
+The benches drove ibias from an ideal 1 uA source, and the bias block's reference switch was a
+low-threshold transmission gate into the stacked reference diodes. In power-down the gate opened, but
+the ideal source then pushed ibias to 1.915 V on a 1.62 V supply and went on flowing, and the
+powerdown figure read vdd alone. With the mirror below in place of the ideal source, the gate's
+low-threshold halves still passed 45.3 nA of the reference into the pulled-down cascode line at
+ff_hot, for a power-down current of 47.4 nA against 20 nA (supply bench).
+
+The switch is now one regular PMOS of 8/1 um with its gate on pd. It passes ibias at every corner
+because the cascode line sits near 1 V, and it leaks under 1 fA when off. Every bench drives ibias
+from a PMOS mirror on vdd, the form that a chip's reference takes, whose output rises to its supply
+and stops when the pin opens. The mirror's output branch has its own supply and is added to the
+powerdown figure. At code 15 the power-down current is 3.38 nA at fs_hot, 2.14 nA at ff_hot and
+0.137 nA at ss_hot, and the reference branch is 0.91 fA of it at fs_hot (supply bench, extracted
+core, bias on its schematic). Running, the mirror delivers 0.993 uA at ss_cold with 436 mV of drain
+headroom, and 0.999 uA at tt (row reference_compliance).

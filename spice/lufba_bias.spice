@@ -5,9 +5,10 @@ xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 xinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * reference switch
-* lvt transmission gate, because ncasc sits near 1 v at ss_cold and an nmos alone cannot pass 1 ua there
-xrefswn ibias pdb ncasc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xrefswp ibias pd ncasc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* one regular pmos, because ncasc sits near 1 v at ss_cold where an nmos cannot pass 1 ua, and an lvt gate
+* leaks tens of nanoamperes of the reference into the pulled-down ncasc at ff_hot in power-down
+* l=1 for low off leakage, and wide so that ibias stays near ncasc, within the compliance of the reference
+xrefsw ibias pd ncasc vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
 * stacked reference diodes
 * 100 fingers of 10 na, so every nmos output is a whole number of the same finger
