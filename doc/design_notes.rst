@@ -143,6 +143,13 @@ to 0.3 dB. The pair and the upper diode, which must match each other, now use a 
 same aspect ratio, while the lower diode and the resistor keep the 1/8 um unit. The rise is now about
 0.25 dB (gain row, 20.22 to 20.39 dB in ``make test``).
 
+The documents placed the peak between 3 and 60 Hz at every code. That holds at code 0 only, where it
+lies at 2.8 to 7.1 Hz. At code 15 the chain is about four hundred times more conductive and the peak
+lies at 1.26 kHz (ss_cold, ss_hot), 1.41 kHz (tt), 1.58 kHz (ff_hot) and 2.0 kHz (fs_hot), 0.47 to
+0.64 dB above the gain at 10 kHz (``signoff sim signoff/lufba.toml ac --corner CORNER --at code=0,15
+--samples 0``, extracted core, 20 points a decade). The gain row at code 15 reads that peak, 20.39 dB at
+fs_hot, so row gain_code15_mismatch_fs_hot holds it over 24 mismatch samples.
+
 Operating point of thd and startup only by the transient fallback
 -----------------------------------------------------------------
 
