@@ -143,12 +143,40 @@ to 0.3 dB. The pair and the upper diode, which must match each other, now use a 
 same aspect ratio, while the lower diode and the resistor keep the 1/8 um unit. The rise is now about
 0.25 dB (gain row, 20.22 to 20.39 dB in ``make test``).
 
-The documents placed the peak between 3 and 60 Hz at every code. That holds at code 0 only, where it
-lies at 2.8 to 7.1 Hz. At code 15 the chain is about four hundred times more conductive and the peak
-lies at 1.26 kHz (ss_cold, ss_hot), 1.41 kHz (tt), 1.58 kHz (ff_hot) and 2.0 kHz (fs_hot), 0.47 to
-0.64 dB above the gain at 10 kHz (``signoff sim signoff/lufba.toml ac --corner CORNER --at code=0,15
---samples 0``, extracted core, 20 points a decade). The gain row at code 15 reads that peak, 20.39 dB at
-fs_hot, so row gain_code15_mismatch_fs_hot holds it over 24 mismatch samples.
+The documents placed the peak between 3 and 60 Hz at every code. That holds at code 0 only. At code 15
+the chain is about four hundred times more conductive, the peak lies in the kilohertz range, and the
+gain row at code 15 reads it. The table gives the peak's frequency and height, and the fall from it to
+10 kHz (``signoff sim signoff/lufba.toml ac --corner CORNER --at code=0,15 --samples 0``, with
+``--schematic`` for the schematic, 20 points a decade). The drawn core still holds the chain of 64
+units a side, so its figures differ from the schematic's.
+
+.. list-table:: Peak of the response at code 15
+   :header-rows: 1
+
+   * - Corner
+     - Schematic (kHz, dB, fall dB)
+     - Extracted core (kHz, dB, fall dB)
+   * - tt
+     - 2.0, 20.18, 0.26
+     - 1.41, 20.31, 0.51
+   * - ss_cold
+     - 2.0, 20.16, 0.25
+     - 1.26, 20.29, 0.47
+   * - ss_hot
+     - 1.78, 20.16, 0.31
+     - 1.26, 20.30, 0.54
+   * - ff_hot
+     - 2.24, 20.20, 0.29
+     - 1.58, 20.37, 0.60
+   * - fs_hot
+     - 2.51, 20.20, 0.28
+     - 2.0, 20.39, 0.64
+
+At code 0 the peak lies at 4.5 to 8.9 Hz on the schematic and at 2.8 to 7.1 Hz on the extracted core.
+Over 24 mismatch samples at fs_hot, code 15, the gain's mean plus three sigma is 20.218 dB on the
+schematic (sigma 0.005 dB) and 20.495 dB on the extracted core (sigma 0.031 dB), against 20.5 dB (row
+gain_code15_mismatch_fs_hot, ``signoff sim signoff/lufba.toml ac --corner fs_hot --at code=15
+--samples 24``, with ``--at temp=70 --schematic`` for the schematic).
 
 Operating point of thd and startup only by the transient fallback
 -----------------------------------------------------------------
