@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 BENCHES := ac noise thd supply loop startup settle function
 
-.PHONY: all rtl layout flow seq sim test test-measure signoff pr-bench settle-mismatch settle-leak gmin crossings plots lock clean
+.PHONY: all rtl layout flow seq sim test test-measure signoff pr-bench settle-mismatch settle-leak gmin thd-start crossings plots lock clean
 
 all: rtl layout
 
@@ -66,6 +66,10 @@ settle-mismatch: rtl
 # the leakage benches at one and two decades less gmin, the others at one, into doc/records/gmin.txt
 gmin: rtl
 	tclsh scripts/gmin.tcl
+
+# the thd bench from its settled start, with klu, and from the earlier start, into doc/records/thd_start.txt
+thd-start: rtl layout
+	tclsh scripts/thd_start.tcl
 
 # the leakage-difference settle case at the hot corners that CI leaves out for its time
 settle-leak: rtl layout

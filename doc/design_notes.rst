@@ -493,3 +493,75 @@ powerdown figure. At code 15 the power-down current is 3.38 nA at fs_hot, 2.14 n
 0.137 nA at ss_hot, and the reference branch is 0.91 fA of it at fs_hot (supply bench, extracted
 core, bias on its schematic). Running, the mirror delivers 0.993 uA at ss_cold with 436 mV of drain
 headroom, and 0.999 uA at tt (row reference_compliance).
+
+THD measured while the inputs still drifted
+-------------------------------------------
+
+The thd bench held the fast-settle switches closed until 1 ms and measured harmonics 2 to 9 over the
+cycles from 0.6 to 1 s. With the chain of 64 units a side the inputs settle with a time constant of 0.3
+to 0.4 s at 70 C, so the output's mean still moved during the measured cycles, and the second harmonic
+of a drifting mean was read low. The bench now runs with the switches open from the operating point,
+which is the settled state of the inputs, measures the last 4 of 20 cycles, and fails a run whose mean
+moves by more than a quarter percent of the tone over them. ``make thd-start`` runs both starts, and the
+new one with klu as well, at tt and ss_hot, and writes doc/records/thd_start.txt.
+
+.. list-table:: THD of a 30 mV peak at 10 Hz, code 0 (``make thd-start``)
+   :header-rows: 1
+
+   * - View and corner
+     - Settled start (%)
+     - Earlier start (%)
+     - Drift of the earlier start (mV)
+   * - Extracted, tt
+     - 0.0690
+     - 0.0549
+     - -0.99
+   * - Extracted, ss_hot
+     - 0.360
+     - 0.184
+     - 3.58
+   * - Schematic, tt
+     - 0.0602
+     - 0.0805
+     - -1.41
+   * - Schematic, ss_hot
+     - 0.0498
+     - 0.0600
+     - -1.23
+
+On the drawn core, which still holds the chain of 64 units a side, the earlier start read half the
+settled figure at ss_hot. The schematic's chain of one device a segment keeps the inputs within 30 mV of
+vref, and there the earlier start reads high by a fifth to a third instead, from the mean still moving. The
+thd row uses the settled start in both views.
+
+With klu the settled start gives the same THD within 0.0001 percentage points in both views and at both
+corners. On the schematic at tt the two solvers start from operating points 1.4 mV apart at the output,
+and the difference decays to 20 uV by the measured cycles. Elsewhere the two outputs agree within 3 uV.
+
+Shot noise of the inputs' junction current
+------------------------------------------
+
+ngspice's BSIM4 junctions make no shot noise, so .noise left out the leakage's 2qI. The noise bench now
+adds at each input a noise-only current source of 2qI for the gross junction current on that input's
+network, lumped at the input as a bound, with I from the operating point of the same run. It prints the
+input noise from 1 Hz to 10 kHz without the sources (vn_device_uvrms) and with them (vn_uvrms), which the
+noise row judges.
+
+.. list-table:: Input noise from 1 Hz to 10 kHz, code 0, schematic (``signoff sim signoff/lufba.toml noise --corner tt,ss_hot --schematic``)
+   :header-rows: 1
+
+   * - Corner
+     - Gross current on xn and xp (fA)
+     - Without 2qI (uVrms)
+     - With 2qI (uVrms)
+   * - tt
+     - 0.78
+     - 11.522
+     - 11.527
+   * - ss_hot
+     - 75.1
+     - 12.530
+     - 12.912
+
+The extracted core has no net named xn or xp, so on it the bench finds no input network and fails, as
+the op bench does. The drawn core must label both inputs.
