@@ -18,6 +18,8 @@ proc ota_units {pattern units} {
 proc draw_ota {} {
     load lufba_ota
     edit
+    set pins {}
+    set centres {}
 
     # kind: model, w, l, fingers, gate side
     set kinds {}
@@ -38,14 +40,15 @@ proc draw_ota {} {
     set pair {D {xdummy id tail tail tail} A {xinp iu fold_mirror inp tail} B {xinn iu fold_out inn tail}}
     set sink_high {
         M {xsinkm_high nh fold_mirror ib_casc sinkm_mid} O {xsinko_high nh fold_out ib_casc sinko_mid}
-        R {xsinkref_high nh ib_casc ib_casc sinkref_mid}
+        R {xsinkref_high nh ib_casc ib_casc sinkref_mid} D {xsinkdummy_high nh vss vss vss}
     }
     set sink_low {
         M {xsinkm_low nl sinkm_mid ib_casc vss} O {xsinko_low nl sinko_mid ib_casc vss}
         R {xsinkref_low nl sinkref_mid ib_casc vss}
     }
-    set sink_order {M O M O M O M R R O M O M O M O}
-    set sink_lows [ota_units $sink_order $sink_low]
+    # seven units a side have no point-symmetric row, so both patterns give the two sides one centroid:
+    # seventeen slots about a centre dummy in the l = 4 row, four by four in the l = 20 rows
+    set sink_lows [ota_units {M O M O O M O M M R O R O M O M} $sink_low]
     set tail_lows [ota_units {T T T R T T T T R T T T} $tail_low]
     set rows [list \
         [list [list vdd [lrange $tail_lows 0 5]]] \
@@ -60,7 +63,7 @@ proc draw_ota {} {
             {vss {{xcascm nc mirror vcn fold_mirror} {xcasco nc out vcn fold_out}}} \
             {vss {{xcbias_diode nd vcn vcn vss}}} \
             {vss {{xinvn ns pdb pd vss} {xoffsink ns ib_casc pd vss} {xoffcascode ns vcn pd vss}}}] \
-        [list [list vss [ota_units $sink_order $sink_high]]] \
+        [list [list vss [ota_units {R M O M O O M M D O O M O M O M R} $sink_high]]] \
         [list [list vss [lrange $sink_lows 0 3]]] \
         [list [list vss [lrange $sink_lows 4 7]]] \
         [list [list vss [lrange $sink_lows 8 11]]] \
@@ -137,6 +140,7 @@ proc draw_ota {} {
                 set hh [expr {$w / 2.0 + ([string match p* $model] ? 0.83 : 0.785)}]
                 set cx [expr {$x + $hw}]
                 set cy [expr {$top - $hh}]
+                dict set centres $name [list $cx $cy]
                 set bottom [expr {$top - 2 * $hh}]
                 set low [expr {min($low, $bottom)}]
                 box values [format %.3fum $x] [format %.3fum $bottom] [format %.3fum $x] [format %.3fum $bottom]
@@ -253,6 +257,7 @@ proc draw_ota {} {
             ota_via $x0 $ty
             paint_box metal2 0 [expr {$ty - 0.16}] $x0 [expr {$ty + 0.16}]
             label_port $net w metal2 0 [expr {$ty - 0.16}] 0.32 [expr {$ty + 0.16}]
+            dict set pins $net [list metal2 0 [expr {$ty - 0.16}] 0.32 [expr {$ty + 0.16}]]
         }
         paint_box metal1 [expr {$x0 - 0.16}] [expr {$ty - 0.16}] [expr {$x1 + 0.16}] [expr {$ty + 0.16}]
     }
@@ -272,15 +277,20 @@ proc draw_ota {} {
         }
         if {$net in {ib_tail ib_casc pd}} {
             label_port $net s metal2 [expr {$x - 0.16}] 0 [expr {$x + 0.16}] 0.32
+            dict set pins $net [list metal2 [expr {$x - 0.16}] 0 [expr {$x + 0.16}] 0.32]
         }
         if {$net eq "out"} {
             set oy [lindex $ys 0]
             paint_box metal2 $x [expr {$oy - 0.16}] $width [expr {$oy + 0.16}]
             label_port out e metal2 [expr {$width - 0.32}] [expr {$oy - 0.16}] $width [expr {$oy + 0.16}]
+            dict set pins out [list metal2 [expr {$width - 0.32}] [expr {$oy - 0.16}] $width [expr {$oy + 0.16}]]
         }
     }
     label_port vss s metal1 0 0 $width 1.0
     label_port vdd n metal1 0 $vdd_rail $width $vdd_top
+    dict set pins vss [list metal1 0 0 $width 1.0]
+    dict set pins vdd [list metal1 0 $vdd_rail $width $vdd_top]
+    dict set pins size [list $width $vdd_top]
     set index 0
     foreach net {inp inn out ib_tail ib_casc pd vdd vss} {
         port $net index [incr index]
@@ -288,4 +298,18 @@ proc draw_ota {} {
 
     # one well for the vdd pmos rows
     paint_box nwell 1.235 [expr {$nwell_bottom - 0.265}] [expr {$nwell_right + 0.265}] [expr {[dict get $tops 0] + 0.265}]
+    # centroid offsets of the folding sinks, printed with every build
+    foreach half {high low} {
+        set sums {}
+        foreach side {m o} {
+            set points [dict values [dict filter $centres key xsink${side}_${half}*]]
+            set n [llength $points]
+            dict set sums $side [list [expr {[tcl::mathop::+ {*}[lmap p $points {lindex $p 0}]] / $n}] \
+                [expr {[tcl::mathop::+ {*}[lmap p $points {lindex $p 1}]] / $n}]]
+        }
+        lassign [dict get $sums m] mx my
+        lassign [dict get $sums o] ox oy
+        puts [format "ota: sink_%s centroid offset = %.3f um" $half [expr {hypot($mx - $ox, $my - $oy)}]]
+    }
+    return $pins
 }
