@@ -34,6 +34,7 @@ layout: build/layout/lufba_core.gds
 
 build/layout/lufba_core.gds: $(wildcard layout/*.tcl)
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lufba_core.tcl </dev/null
 	test -s $@
 

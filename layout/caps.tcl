@@ -18,13 +18,14 @@ proc draw_caps {} {
         dummy metal4 {6.5 -2.0 8.71 2.0}
     }
 
-
     load lufba_caps -silent
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit w 15.6 l 15.6
     set unit [instance list celldef unit]
     select cell unit
     delete
+
+    set plate_taps {}
 
     # columns alternate xn xp xp xn and xp xn xn xp from the bottom, so both groups are
     # symmetric about both axes; c2 takes the centre column and c2' its two diagonal neighbours
@@ -60,6 +61,13 @@ proc draw_caps {} {
                     lassign $area x1 y1 x2 y2
                     paint_box $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
                 }
+            }
+
+            # the straps of the top and bottom dummies reach the ring, so the plate above lands on them
+            if {$dummy && ($r < 0 || $r >= $rows)} {
+                set strap [lsearch -exact $straps [expr {$r < 0 ? "down" : "up"}]]
+                lassign [lindex $straps [expr {$strap + 2}]] x1 y1 x2 y2
+                lappend plate_taps [expr {$x + ($x1 + $x2) / 2}] [expr {$y + ($y1 + $y2) / 2}]
             }
         }
     }
@@ -125,4 +133,17 @@ proc draw_caps {} {
     label_port vout c metal4 $vout_x $vin_y [expr {$vout_x + 1}] [expr {$vin_y + 1}]
     label_port vref c metal3 [lindex $trunk_left 0] $vref_y [lindex $trunk_left 1] [expr {$vref_y + 1}]
     label_port vss c metal3 $xn_x [expr {$mid_y - 0.5}] [expr {$xn_x + 1}] [expr {$mid_y + 0.5}]
+
+    # pins for the core: the xp and vref pins span their whole trunk and bus, the vin pin its bus
+    return [dict create \
+        size [list $xn_x $vin_y [expr {$xp_x + 1}] [expr {$vref_y + 1}]] \
+        ring [list metal3 $left $bottom $right $top] \
+        xn [list metal4 $xp_x [lindex $trunk_below 0] [expr {$xp_x + 1}] [lindex $trunk_below 1]] \
+        xp [list metal4 $xp_x [lindex $trunk_above 0] [expr {$xp_x + 1}] [expr {$last_y + [lindex $trunk_above 1]}]] \
+        vin [list metal3 [lindex $trunk_right 0] $vin_y [expr {$last_x + [lindex $trunk_right 1]}] [expr {$vin_y + 1}]] \
+        vout [list metal4 $vout_x $vin_y [expr {$vout_x + 1}] [expr {$vin_y + 1}]] \
+        vout_via [list metal4 $vout_x [expr {$bottom - 1.6}] [expr {$vout_x + 1}] [expr {$bottom - 0.6}]] \
+        vref [list metal3 [lindex $trunk_left 0] $vref_y [expr {$last_x + [lindex $trunk_left 1]}] [expr {$vref_y + 1}]] \
+        vss [list metal3 $xn_x [expr {$mid_y - 0.5}] [expr {$xn_x + 1}] [expr {$mid_y + 0.5}]] \
+        plate_taps $plate_taps]
 }
