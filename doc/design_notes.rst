@@ -439,3 +439,37 @@ bench at tt, code 0, offset +0.3 V, in 105 s against 153 s, with a settle time o
 final level of -0.1024 mV against -0.1027 mV, and at most 0.3 uV between the two waveforms. The
 transient benches (settle, settle_window, startup, supply, function) run with ``klu``. The noise bench
 does not, since KLU does not serve .noise.
+
+Core placement from the blocks' pins
+------------------------------------
+
+Every block's procedure returns its size and pin positions, and the core is placed and routed from
+them, so that a changed device size carries the blocks and wires that depend on it. As a check, the
+upper halves of the OTA's folding sinks (the l = 4 um row, 17 units with the dummy) were lengthened to
+5 um in the layout and the schematic together, and the change was then reverted, because the sinks'
+aspect ratio is a design choice. The OTA grew 17 um wider, its bias pins moved with its trunks, and
+both pseudo-resistors followed the pins, while the OTA and the switches stayed in place. ``make
+layout`` prints the origins.
+
+.. list-table:: Block origins in the core (um)
+   :header-rows: 1
+
+   * - Block
+     - Sinks at l = 4 um (as drawn)
+     - Sinks at l = 5 um
+   * - xota
+     - 264.000, -29.300
+     - 264.000, -29.300
+   * - xsw
+     - 265.400, 45.200
+     - 265.400, 45.200
+   * - xprref
+     - 167.820, -85.750
+     - 184.820, -85.750
+   * - xpr
+     - 356.430, -85.750
+     - 373.430, -85.750
+
+DRC and LVS of the changed core passed (``signoff run signoff/lufba_core.toml --only drc,lvs``), and
+the area grew from 75812 to 78885 um2. With the layout changed alone, LVS failed and named
+xsinkref_high1, xsinkm_high1 and xsinko_high1 as L=4 in the schematic and L=5 in the layout.

@@ -122,6 +122,11 @@ foreach {name right} [list xprref $xprref_right xpr $xpr_right] {
 }
 set chain [pin $xpr a y]
 
+# placements, printed with every build so that a size change shows where the blocks went
+foreach {name x y} [list xota $ota_x $ota_y xsw $fsw_x $fsw_y xprref $xprref_right $pr_bottom xpr $xpr_right $pr_bottom] {
+    puts [format "core: %s origin = %.3f %.3f um" $name $x $y]
+}
+
 # input spines between the array and the OTA, and their runs down to the chains' a ends
 set caps_right [pin $C xp x1]
 set spine_p [expr {$caps_right + 1.3}]
