@@ -556,4 +556,4 @@ Curves
 
 .. figure:: plots/core.png
 
-   The drawn core (414 by 170 um), from build/layout/lufba_core.gds of ``make layout``, drawn by ``make plots``. The capacitor array is at the top left, the OTA and the switches at the right, and PR' and PR below, left to right.
+   The drawn core (419 by 181 um), from build/layout/lufba_core.gds of ``make layout``, drawn by ``make plots``. The capacitor array is at the top left, the OTA and the switches at the right, and PR' and PR below, left to right. The hatched met5 plate on vss covers the array, the input spines and both pseudo-resistors.
