@@ -473,3 +473,79 @@ layout`` prints the origins.
 DRC and LVS of the changed core passed (``signoff run signoff/lufba_core.toml --only drc,lvs``), and
 the area grew from 75812 to 78885 um2. With the layout changed alone, LVS failed and named
 xsinkref_high1, xsinkm_high1 and xsinko_high1 as L=4 in the schematic and L=5 in the layout.
+
+Redrawn core, extracted
+-----------------------
+
+The redrawn core passes DRC, LVS and its own block row (``signoff run signoff/lufba_core.toml``, 20.215
+dB on core_ac). Its extraction with wiring capacitance was simulated inside lufba, with the bias block
+and the DAC from their schematics, and compared with the schematic of the same amplifier. The inputs'
+operating point at code 0 and gmin 1e-17 S is from ``signoff sim signoff/lufba.toml op --corner ss_hot
+-j 2``, with ``--schematic`` for the schematic, and from ``--corner tt,ff_hot,fs_hot`` for the other
+corners.
+
+.. list-table:: Operating point of the inputs at code 0 (op bench)
+   :header-rows: 1
+
+   * - Corner and view
+     - v(xp) - v(vref) (mV)
+     - v(xn) - v(vref) (mV)
+     - Gross current on each input (fA)
+     - Tail headroom (mV)
+   * - ss_hot, schematic
+     - 27.36
+     - 27.22
+     - 75.12
+     - 559.2
+   * - ss_hot, extracted
+     - 26.91
+     - 26.78
+     - 73.42
+     - 558.5
+   * - ff_hot, extracted
+     - 22.19
+     - 22.08
+     - 73.45
+     - 934.1
+   * - fs_hot, extracted
+     - 16.62
+     - 16.43
+     - 73.45
+     - 997.4
+   * - tt, extracted
+     - 0.27
+     - 0.17
+     - 0.76
+     - 678.1
+
+The small-signal rows at tt are from ``signoff sim signoff/lufba.toml ac --corner tt -j 2``, with
+``--schematic`` for the schematic. The mismatch figures are the mean plus or minus three sigma of 24
+samples. The wiring capacitance lowers the low-pass corner by 13%, and every row keeps its limit.
+
+.. list-table:: ac bench at tt
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - Gain, code 0 / code 15 (dB)
+     - 20.152 / 20.175
+     - 20.202 / 20.233
+   * - High-pass corner, code 0 (Hz)
+     - 0.296
+     - 0.284
+   * - High-pass corner, code 15 (Hz)
+     - 135.9
+     - 130.8
+   * - Low-pass corner, code 0 / code 15 (kHz)
+     - 63.6 / 62.6
+     - 55.0 / 54.0
+   * - High-pass corner, code 0, mean plus three sigma (Hz)
+     - 0.427
+     - 0.384
+   * - High-pass corner, code 15, mean minus three sigma (Hz)
+     - 91.5
+     - 87.4
+   * - At 85 C: high-pass corner code 0, code 15 (Hz), low-pass corner code 15 (kHz)
+     - 0.363, 130.2, 53.9
+     - 0.348, 125.2, 46.5
