@@ -517,6 +517,20 @@ corners.
      - 0.17
      - 0.76
      - 678.1
+   * - ss_hot at 85 C, schematic
+     - 103.75
+     - 103.62
+     - 308.9
+     - 517.1
+   * - ss_hot at 85 C, extracted
+     - 102.34
+     - 102.21
+     - 301.9
+     - 517.3
+
+The 85 C lines are from the same commands with ``--at temp=85``. They lie outside the input
+common-mode row, which is judged at the locked corners up to 70 C, and the 85 C ac rows cover that
+temperature.
 
 The small-signal rows at tt are from ``signoff sim signoff/lufba.toml ac --corner tt -j 2``, with
 ``--schematic`` for the schematic. The mismatch figures are the mean plus or minus three sigma of 24
