@@ -13,7 +13,9 @@ Vclock clocksource 0 pulse(0 {vdd} {period/4} 20n 20n {period/2 - 20n} {period} 
 Venable enablesource 0 pwl(0 0 {tenable} 0 {tenable + 10n} {vdd})
 
 * klu gives the default solver's waveform within 1 uV (settle, tt, code 0) in two thirds of its time
-.option reltol=1e-4 abstol=1e-15 klu
+* gmin sits across every junction, and the final level against vref is set by the junctions' leakage at the
+* hot corners, so these runs take the leakage benches' 1e-17 S
+.option reltol=1e-4 abstol=1e-15 klu gmin=1e-17
 
 .control
 set num_threads=1

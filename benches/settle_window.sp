@@ -15,7 +15,9 @@ Vclock clocksource clocklater pulse(0 {vdd} {period/4} 20n 20n {period/2 - 20n} 
 Vclocklater clocklater 0 pulse(0 {vdd} {tfall - 4*period} 20n 20n {period/2 - 20n} {period} 120)
 Venable enablesource 0 pwl(0 0 {tenable} 0 {tenable + 10n} {vdd} {tfall} {vdd} {tfall + 10n} 0 {tagain} 0 {tagain + 10n} {vdd})
 
-.option reltol=1e-4 abstol=1e-15 klu
+* gmin sits across every junction, and the final level against vref is set by the junctions' leakage at the
+* hot corners, so these runs take the leakage benches' 1e-17 S
+.option reltol=1e-4 abstol=1e-15 klu gmin=1e-17
 
 .control
 set num_threads=1

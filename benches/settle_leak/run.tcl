@@ -25,7 +25,7 @@ set edits [list \
     {^\.include benches/fixture\.spice$} [deck::fixture] \
     {^\.include benches/sequencer\.spice$} [deck::read [file join $root benches sequencer.spice]] \
     {^shell cp .*lufba_seq\.vvp.*$} "" \
-    {^\.option reltol=1e-4 abstol=1e-15 klu$} ".option reltol=1e-4 abstol=1e-15 klu gmin=$gmin\nIleak vss x1.xcore.xn dc $added"]
+    {^\.option reltol=1e-4 abstol=1e-15 klu gmin=1e-17$} ".option reltol=1e-4 abstol=1e-15 klu gmin=$gmin\nIleak vss x1.xcore.xn dc $added"]
 foreach {pattern replacement} $edits {
     if {![regsub -line $pattern $deck [string map {\\ \\\\ & \\&} $replacement] deck]} {
         error "benches/settle.sp has no line matching $pattern"

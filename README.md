@@ -103,7 +103,7 @@ Longer sweeps are make targets whose results are recorded in the documents: the 
 | spice/lufba_pr.spice | lufba_pr | eight segments, each with its averaging pair, two diodes and a code-current sink |
 | spice/lufba_idac.spice | lufba_idac | (code + 1) units of 10 nA on two matched outputs |
 | spice/lufba_bias.spice | lufba_bias | mirrors of the 1 uA reference, all cut in power-down |
-| spice/lufba_fsw.spice | lufba_fsw | S1, S2 and S3 transmission gates |
+| spice/lufba_fsw.spice | lufba_fsw | S1 and S2 as low-threshold PMOS, S3 as a transmission gate |
 | spice/lufba_core.spice | lufba_core | OTA and the feedback network with 44 MIM units of 0.5 pF |
 | spice/lufba.spice | lufba | core, DAC, bias and the input inverters |
 | rtl/lufba_seq.sv | lufba_seq | two-flop synchroniser, hold counter, pd and fs |
