@@ -111,10 +111,13 @@ Longer sweeps are make targets whose results are recorded in the documents: the 
 
 The core (lufba_core) is drawn. layout/lufba_core.tcl places and wires the cells that layout/ota.tcl,
 layout/pr.tcl, layout/caps.tcl and layout/fsw.tcl draw from the kit's Magic device generators, and
-writes build/layout/lufba_core.gds (`make layout`). The OTA's input pair is a common-centroid row with
-dummies inside a guard ring, the 44 capacitor units form one common-centroid array inside a ring of 34
-dummies with every top plate on xn or xp, and PR and PR' are equal cells of eight identical segment
-tiles side by side. The core measures 414 by 170 um (0.070 mm2).
+writes build/layout/lufba_core.gds (`make layout`). Each block's procedure returns its size and pin
+positions, and the core is placed and routed from them. The OTA's input pair is a common-centroid row
+with dummies inside a guard ring, and its folding sinks share one centroid in both halves of the
+self-cascode. The 44 capacitor units form one common-centroid array inside a ring of 34 dummies with
+every top plate on xn or xp. PR and PR' are equal cells of eight identical segment tiles side by side,
+whose resistor devices form one diffusion strip. A met5 plate on vss covers the array, the input
+spines and both pseudo-resistors. The core measures 419 by 181 um (0.076 mm2).
 
 The testbenches are plain ngspice decks under benches/. The sequencer runs in d_cosim under Icarus, and
 its outputs reach the amplifier through sky130_fd_sc_hd__buf_2 cells in transistors. The measurements
