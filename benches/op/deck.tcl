@@ -60,12 +60,15 @@ proc deck::fixture {} {
     return $fixture
 }
 
-proc deck::top {title code gmin control} {
+proc deck::top {title code gmin control {netlist ""}} {
     global env
+    if {$netlist eq ""} {
+        set netlist $env(SIGNOFF_NETLIST)
+    }
     set fixture [deck::fixture]
     return "$title
 .include \"$env(SIGNOFF_HEADER)\"
-.include \"$env(SIGNOFF_NETLIST)\"
+.include \"$netlist\"
 .param code=$code offset=0.3
 $fixture
 X1 vin vref vout ibias pd fs code0 code1 code2 code3 vdd vss lufba
