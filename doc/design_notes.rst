@@ -423,7 +423,10 @@ The remaining gross current on each input is 75 fA at every hot corner (ff_hot 7
 75.2 fA) and 0.78 fA at tt, with v(xp) - v(vref) of 22.6 mV at ff_hot and 16.9 mV at fs_hot. At 85 C it
 is 309 fA and 103.8 mV at ss_hot, with 517 mV on the tail, so the 85 C ac rows keep their limits.
 A fifth of the gross current added into xn alone (the settle_leak bench) leaves the output 2.5 mV off
-vref 200 ms after enable at ss_hot, offset +0.3 V, and does not lengthen the settling.
+vref 200 ms after enable at ss_hot, offset +0.3 V, and does not lengthen the settling. ``make
+settle-leak`` runs the same case on the extracted core at ff_hot and fs_hot. It added 14.69 fA at both,
+and left the output -2.73 mV and -2.62 mV off vref with settling times of 0.086 ms and 0.085 ms, alike at
+offsets of +0.3 V and -0.3 V, since C1 holds the offset.
 
 BSIM4 puts gmin across every junction, in the direction of the leakage. At the configuration's
 1e-15 S the 64-unit chain's 128 junctions added 0.1 to 0.15 pA, the size of the whole budget, so the

@@ -9,7 +9,9 @@ review of the first pseudo-resistor's description. Rows L1 to L6 come from the r
 transistor circuit, and rows D1 to D7 from a review of the changed drive (doc/pseudo_resistor.rst),
 read from the specification, the plan and that description alone.
 
-Figures name the run that made them. ``make test`` is the whole sign-off run, with the drawn core
+Figures name the run that made them. Rows R1 to D7 keep the figures of the runs that closed them, on
+the first chain of 64 units a side; the present chain's figures are those of rows V1 onward, the tables
+at the end and the README. ``make test`` is the whole sign-off run, with the drawn core
 simulated from its extraction in every bench. ``make pr-bench`` runs the pseudo-resistor block bench
 (``pr_block``) at tt, ss_cold and ff_hot, ``make gmin`` repeats the ac and settle benches at tt with gmin
 lowered to 1e-16 S, and ``make crossings`` runs the block benches and the ac bench at the seven corner
@@ -273,26 +275,9 @@ the rows below carry its figures where no run was made.
 gmin sensitivity
 ----------------
 
-``make gmin`` at tt gave these figures, with the core simulated from its extraction.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - gmin 1e-15 S
-     - gmin 1e-16 S
-     - Change
-   * - High-pass corner, code 0 (ac)
-     - 0.26242 Hz
-     - 0.26167 Hz
-     - -0.29%
-   * - Settling time, code 0, offset 300 mV (settle)
-     - 0 ms
-     - 0 ms
-     - none
-
-A settling time of 0 means that the output never left the 20 mV band, so that figure shows only that
-neither run left it.
+``make gmin`` runs the op and settle_leak benches at ss_hot with gmin at their own 1e-17 S and at
+1e-18 and 1e-19 S, and the ac bench at tt with the configuration's gmin at 1e-15 and 1e-16 S, and writes
+every figure and its change to doc/records/gmin.txt. The settle decks set 1e-17 S themselves.
 
 Pseudo-resistor block bench
 ---------------------------
@@ -301,7 +286,8 @@ Pseudo-resistor block bench
 vref. The ratios are the large-signal conductance at 300 mV over the small-signal one, after the chain's
 leakage current at zero volts is taken out, and the headroom is the least voltage over the sweep across
 the segment tail and across the code sink of the segment at the swinging end. The corner frequencies
-assume C2 alone.
+assume C2 alone. The figures are of the chain of one device a segment, from ``pr_block`` at each corner,
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -311,30 +297,30 @@ assume C2 alone.
      - ss_cold
      - ff_hot
    * - Corner, code 0 (Hz)
-     - 0.269
-     - 0.259
-     - 0.433
+     - 0.286
+     - 0.272
+     - 0.327
    * - Corner, code 15 (Hz)
-     - 106.8
-     - 111.7
-     - 101.8
+     - 131.0
+     - 132.1
+     - 127.9
    * - Tuning ratio
-     - 396
-     - 431
-     - 235
+     - 458
+     - 486
+     - 392
    * - Conductance ratio at +300 mV, code 0
-     - 1.26
-     - 1.31
-     - 1.07
+     - 1.25
+     - 1.30
+     - 1.27
    * - Conductance ratio at -300 mV, code 0
+     - 1.21
      - 1.18
      - 1.15
-     - 1.02
    * - Tail headroom, code 0 / code 15 (V)
-     - 0.292 / 0.292
-     - 0.094 / 0.096
-     - 0.500 / 0.522
+     - 0.294 / 0.291
+     - 0.096 / 0.094
+     - 0.522 / 0.521
    * - Sink headroom, code 0 / code 15 (V)
-     - 0.250 / 0.055
-     - 0.042 / 0.008
-     - 0.521 / 0.258
+     - 0.249 / 0.046
+     - 0.036 / 0.004
+     - 0.527 / 0.268
