@@ -493,40 +493,40 @@ corners.
      - Gross current on each input (fA)
      - Tail headroom (mV)
    * - ss_hot, schematic
-     - 27.36
-     - 27.22
+     - 27.43
+     - 27.30
      - 75.12
-     - 559.2
+     - 559.3
    * - ss_hot, extracted
-     - 26.91
-     - 26.78
+     - 26.99
+     - 26.86
      - 73.42
      - 558.5
    * - ff_hot, extracted
-     - 22.19
-     - 22.08
+     - 22.10
+     - 21.99
      - 73.45
-     - 934.1
+     - 933.9
    * - fs_hot, extracted
-     - 16.62
-     - 16.43
+     - 16.56
+     - 16.36
      - 73.45
-     - 997.4
+     - 997.2
    * - tt, extracted
      - 0.27
-     - 0.17
+     - 0.18
      - 0.76
-     - 678.1
+     - 678.2
    * - ss_hot at 85 C, schematic
-     - 103.75
-     - 103.62
+     - 103.94
+     - 103.81
      - 308.9
-     - 517.1
+     - 517.0
    * - ss_hot at 85 C, extracted
-     - 102.34
-     - 102.21
+     - 102.53
+     - 102.40
      - 301.9
-     - 517.3
+     - 517.2
 
 The 85 C lines are from the same commands with ``--at temp=85``. They lie outside the input
 common-mode row, which is judged at the locked corners up to 70 C, and the 85 C ac rows cover that
@@ -549,20 +549,20 @@ samples. The wiring capacitance lowers the low-pass corner by 13%, and every row
      - 0.296
      - 0.284
    * - High-pass corner, code 15 (Hz)
-     - 135.9
-     - 130.8
+     - 135.8
+     - 130.7
    * - Low-pass corner, code 0 / code 15 (kHz)
-     - 63.6 / 62.6
+     - 63.5 / 62.6
      - 55.0 / 54.0
    * - High-pass corner, code 0, mean plus three sigma (Hz)
-     - 0.427
-     - 0.384
+     - 0.487
+     - 0.445
    * - High-pass corner, code 15, mean minus three sigma (Hz)
-     - 91.5
-     - 87.4
+     - 74.6
+     - 83.2
    * - At 85 C: high-pass corner code 0, code 15 (Hz), low-pass corner code 15 (kHz)
-     - 0.363, 130.2, 53.9
-     - 0.348, 125.2, 46.5
+     - 0.364, 130.5, 54.0
+     - 0.348, 125.4, 46.6
 
 Reference sunk in power-down
 ----------------------------
