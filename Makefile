@@ -12,22 +12,12 @@ build/rtl/lufba_seq.vvp: rtl/lufba_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-# sequencer reset test, then its self-checking bench around the model
-seq: build/seq/lufba_seq_reset_tb.vvp build/seq/lufba_seq_tb.vvp
-	vvp -n build/seq/lufba_seq_reset_tb.vvp > build/seq/lufba_seq_reset_tb.log; status=$$?; \
-	    cat build/seq/lufba_seq_reset_tb.log; test $$status = 0
-	grep -qx 'unknowns = 0' build/seq/lufba_seq_reset_tb.log
-	vvp -n build/seq/lufba_seq_tb.vvp > build/seq/lufba_seq_tb.log; status=$$?; \
-	    cat build/seq/lufba_seq_tb.log; test $$status = 0
-	grep -qx 'failures = 0' build/seq/lufba_seq_tb.log
-
-build/seq/lufba_seq_reset_tb.vvp: rtl/lufba_seq.sv benches/seq/lufba_seq_reset_tb.sv
+# sequencer reset test, the model's step refusal, then the self-checking bench around the model
+seq:
 	mkdir -p build/seq
-	iverilog -g2012 -Wall -o $@ $^
-
-build/seq/lufba_seq_tb.vvp: rtl/lufba_seq.sv model/lufba_amp.sv benches/seq/lufba_seq_tb.sv
-	mkdir -p build/seq
-	iverilog -g2012 -Wall -o $@ $^
+	tclsh benches/seq/run.tcl > build/seq/seq.log; status=$$?; cat build/seq/seq.log; test $$status = 0
+	grep -qx 'unknowns = 0' build/seq/seq.log
+	grep -qx 'failures = 0' build/seq/seq.log
 
 # the drawn core, from the kit's device generators
 layout: build/layout/lufba_core.gds

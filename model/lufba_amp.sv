@@ -92,6 +92,11 @@ module lufba_amp #(
         beta = c2 / (c1 + c2 + c_in);
         c_effective = c_load + c_out + c2 * (c1 + c_in) / (c1 + c2 + c_in);
         tau_l = c_effective / (gm * beta);
+
+        // beyond 2 tau_l the bilinear pole turns negative and the output rings past its range
+        if (STEP > tau_l) begin
+            $fatal(1, "lufba_amp: STEP %g s is longer than the output time constant tau_l %g s", STEP, tau_l);
+        end
         pole_feedback = 1 - 2 * tau_l / STEP;
         pole_gain = 1 / (1 + 2 * tau_l / STEP);
     end
@@ -107,7 +112,11 @@ module lufba_amp #(
     real g;
     real k;
     real last_vin = 0;
-    int index = 0;
+    bit unknown = 0;
+
+    // a real has no x, so an unknown output reads NaN
+    real nan;
+    initial nan = $bitstoreal(64'h7ff8_0000_0000_0000);
 
     // network output and pseudo-resistor current for the present charge
     task evaluate;
@@ -143,13 +152,24 @@ module lufba_amp #(
         real change;
 
         #(STEP);
-        index = $isunknown(code) ? 0 : code;
-        g = conductance[index];
-        k = knee[index];
 
-        // power-down and fast settle: C2 shorted, C1 stores vin against vref, output at vref
-        if (pd !== 1'b0 || fs !== 1'b0) begin
-            if (fs !== 1'b0) begin
+        // an x or z on code, pd or fs leaves the stored charge unknown until fs stores vin again;
+        // each input is tested apart, because Icarus 13 gives a stale $isunknown of a concatenation
+        if ($isunknown(code) || $isunknown(pd) || $isunknown(fs)) begin
+            if (!unknown) begin
+                $warning("lufba_amp: code, pd, fs = %b, %b, %b; vout is unknown (NaN) until fs stores vin again",
+                    code, pd, fs);
+            end
+            unknown = 1;
+            charge = nan;
+            network = nan;
+            pole = nan;
+        end else if (pd || fs) begin
+            unknown = 0;
+            g = conductance[code];
+
+            // power-down and fast settle: C2 shorted, C1 stores vin against vref, output at vref
+            if (fs) begin
                 charge = c1 * (vref - vin);
             end
             network = vref;
@@ -159,6 +179,9 @@ module lufba_amp #(
             slope = g;
             capacitance = c2;
         end else begin
+            unknown = 0;
+            g = conductance[code];
+            k = knee[code];
 
             // C2 charge through the pseudo-resistor, one trapezoidal step (the bilinear transform) linearised
             // at the last point, exact for a linear law and within a tiny fraction of the step's current otherwise

@@ -2,6 +2,7 @@
 
 module lufba_seq_tb;
 
+    // the hold that the sequencer must give; the RTL is instantiated with its own default
     localparam int HOLD = 16;
     localparam realtime PERIOD = 30517.578ns;
     localparam real VREF = 0.9;
@@ -22,8 +23,11 @@ module lufba_seq_tb;
     real vref = VREF;
     real vout;
 
-    lufba_seq #(.HOLD(HOLD)) sequencer (.clk, .rst_n, .en, .pd, .fs);
-    lufba_amp amplifier (.vin, .vref, .vout, .code, .pd, .fs);
+    lufba_seq sequencer (.clk, .rst_n, .en, .pd, .fs);
+    // pd and fs reach the model through these, so a case can make them unknown without touching the sequencer
+    bit pd_unknown = 0;
+    bit fs_unknown = 0;
+    lufba_amp amplifier (.vin, .vref, .vout, .code, .pd(pd_unknown ? 1'bx : pd), .fs(fs_unknown ? 1'bz : fs));
 
     int failures = 0;
     int sequence_checks = 0;
@@ -35,6 +39,7 @@ module lufba_seq_tb;
     int powerdown_checks = 0;
     int settle_checks = 0;
     int gain_checks = 0;
+    int unknown_checks = 0;
 
     function automatic void fail(input string reason);
         failures++;
@@ -45,6 +50,11 @@ module lufba_seq_tb;
 
     function automatic real magnitude(input real value);
         return value < 0 ? -value : value;
+    endfunction
+
+    // an unknown model output reads NaN, which fails every comparison, so limits are checked as !(x <= limit)
+    function automatic bit known(input real value);
+        return value == value;
     endfunction
 
     // clock, never stopped
@@ -171,7 +181,7 @@ module lufba_seq_tb;
     always @(negedge clk) begin
         if (pd === 1'b1 && $realtime - pd_rise_time >= PERIOD) begin
             powerdown_checks++;
-            if (magnitude(vout - vref) > HELD) begin
+            if (!(magnitude(vout - vref) <= HELD)) begin
                 fail($sformatf("vout %.4f V in power-down, vref %.4f V", vout, vref));
             end
         end
@@ -224,10 +234,10 @@ module lufba_seq_tb;
         worst = 0;
         settled = 0;
         for (int i = 0; i <= TRACE; i++) begin
-            if (magnitude(trace[i] - level) > BAND) begin
+            if (!(magnitude(trace[i] - level) <= BAND)) begin
                 settled = (i + 1) * TRACE_STEP;
             end
-            if (i * TRACE_STEP >= 2ms && magnitude(trace[i] - level) > worst) begin
+            if (i * TRACE_STEP >= 2ms && !(magnitude(trace[i] - level) <= worst)) begin
                 worst = magnitude(trace[i] - level);
             end
         end
@@ -235,7 +245,7 @@ module lufba_seq_tb;
         settle_checks++;
         $display("%s: settled in %.3f ms, level %.4f V at 200 ms, at most %.2f mV from it after 2 ms",
             name, settled / 1ms, level, worst * 1e3);
-        if (worst > BAND) begin
+        if (!(worst <= BAND)) begin
             fail($sformatf("%s: output %.2f mV from its 200 ms level after 2 ms", name, worst * 1e3));
         end
     endtask
@@ -266,9 +276,55 @@ module lufba_seq_tb;
         gain = swing / cycles / 4e-3;
         gain_checks++;
         $display("%s: gain %.3f at 200 Hz", name, gain);
-        if (gain > -9.5 || gain < -10.5) begin
+        if (!(gain <= -9.5 && gain >= -10.5)) begin
             fail($sformatf("%s: gain %.3f at 200 Hz, expected -10", name, gain));
         end
+    endtask
+
+    // an x or z reaching the model in a running window makes vout unknown at once, and it stays unknown
+    // after the input is known again until power-down stores vin; the next window runs known
+    task automatic unknown_input(input string name, input int input_index);
+        logic [3:0] saved;
+
+        saved = code;
+        drive(1, 1);
+        @(negedge fs);
+        #1ms;
+        unknown_checks++;
+        if (!known(vout)) begin
+            fail($sformatf("%s: vout unknown before the case", name));
+        end
+        case (input_index)
+            0: code = 4'b1x01;
+            1: code = 4'bzzzz;
+            2: pd_unknown = 1;
+            default: fs_unknown = 1;
+        endcase
+        #5us;
+        if (known(vout)) begin
+            fail($sformatf("%s: vout %.4f V, expected unknown", name, vout));
+        end
+        code = saved;
+        pd_unknown = 0;
+        fs_unknown = 0;
+        #1ms;
+        if (known(vout)) begin
+            fail($sformatf("%s: vout %.4f V 1 ms after the input is known again, expected unknown", name, vout));
+        end
+        drive(1, 0);
+        @(posedge pd);
+        #(2 * PERIOD);
+        if (!(magnitude(vout - vref) <= HELD)) begin
+            fail($sformatf("%s: vout %.4f V in power-down after the case, vref %.4f V", name, vout, vref));
+        end
+        drive(1, 1);
+        @(negedge fs);
+        #1ms;
+        if (!(magnitude(vout - vref) <= BAND)) begin
+            fail($sformatf("%s: vout %.4f V 1 ms into the next window, vref %.4f V", name, vout, vref));
+        end
+        drive(1, 0);
+        repeat (8) @(posedge clk);
     endtask
 
     initial begin
@@ -416,6 +472,17 @@ module lufba_seq_tb;
         drive(1, 0);
         repeat (8) @(posedge clk);
 
+        // unknown code, pd and fs in a running window
+        unknown_input("x on code", 0);
+        unknown_input("z on code", 1);
+        unknown_input("x on pd", 2);
+        unknown_input("z on fs", 3);
+
+        // a model step longer than its output time constant, refused by the run of lufba_amp_step_tb
+        if (!$test$plusargs("step_refused")) begin
+            fail("a model STEP longer than tau_l was not shown refused (no +step_refused)");
+        end
+
         // every check must have run
         if (sequence_checks == 0) fail("no clock edge was checked");
         if (latency_checks == 0) fail("no pd fall was checked");
@@ -426,6 +493,7 @@ module lufba_seq_tb;
         if (powerdown_checks == 0) fail("no power-down output was checked");
         if (settle_checks != 5) fail($sformatf("%0d settling windows of 5 checked", settle_checks));
         if (gain_checks != 1) fail("the gain was not checked");
+        if (unknown_checks != 4) fail($sformatf("%0d unknown-input cases of 4 checked", unknown_checks));
 
         $display("checks: %0d edges, %0d pd falls, %0d fs falls, %0d orders, %0d returns, %0d resets, %0d power-down outputs",
             sequence_checks, latency_checks, hold_checks, order_checks, off_checks, reset_checks, powerdown_checks);
