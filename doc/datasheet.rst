@@ -398,46 +398,94 @@ current follows a law fitted to its block simulation at plus and minus 300 mV, a
 limited to the OTA's range. In power-down vout is held at vref, while fs is high the charge on C2 is
 reset and C1 stores the electrode offset, as in the circuit.
 
-Its parameters (C1, C2, the OTA node capacitances, gm, the output range and G at all 16 codes) are
-written per corner by the model bench (benches/model/run.tcl, bench model) from block simulations at
-that corner: the pseudo-resistor fed by the DAC and bias block, the OTA, and the MIM units of the
-extracted core. A parameter file is given by the plusarg ``+lufba_params=FILE`` or by a literal string in the
-parameter PARAMS (Icarus 13 cannot bind PARAMS to a parameter of the enclosing module).
-The built-in values are those of tt.
+Its parameters are written for each corner by the model bench (benches/model/run.tcl, bench model) from
+block simulations at that corner. C1 and C2 are the MIM units and wiring of the core, gm, the OTA's node
+capacitances and its output range come from the OTA with its load, and the pseudo-resistor is simulated
+fed by the DAC and the bias block. A parameter file is given by the plusarg ``+lufba_params=FILE`` or by
+a literal string in the parameter PARAMS (Icarus 13 cannot bind PARAMS to a parameter of the enclosing
+module). The built-in values are those of tt, with the capacitances from the extracted core and the
+pseudo-resistor from its own block runs.
 
-The model bench also simulates the whole transistor amplifier at code 8 and compares the high-pass
-corners. Figures from the model bench (``signoff sim signoff/lufba.toml model`` at each corner):
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Parameter
+     - Source at each corner
+   * - c1, c2
+     - MIM units of the core, each size simulated once at 1 kHz, plus the wiring between the nets
+   * - c_in
+     - wiring on xn to other nets, plus the OTA's input capacitance
+   * - gm, c_out
+     - OTA with the 2 pF load, transconductance and unity-gain frequency
+   * - vout_min, vout_max
+     - OTA output levels where its gain falls to 40 dB
+   * - conductance0 to conductance15
+     - pseudo-resistor at each code, small-signal conductance at zero volts across
+   * - knee0 to knee15
+     - pseudo-resistor at each code, the mean of its small-signal conductances at plus and minus 300 mV
+       against that at zero
+
+Every code has its own large-signal law. Where the conductance at 300 mV exceeds that at zero, the
+current is G k sinh(V/k), and where it falls below, G k tanh(V/k) with k negative, k being chosen so that
+the law's slope at 300 mV matches the block run. The law is interpolated in three ways. Between zero and
+300 mV across the pseudo-resistor it follows the sinh or tanh shape through the two simulated slopes,
+the difference between the slopes at plus and minus 300 mV is averaged away, and beyond 300 mV it is
+extrapolated. The capacitances, gm and the output range do not depend on the code.
+
+The model bench also simulates the whole transistor amplifier as the ac bench runs it at code 8, and
+compares the model's high-pass corner, low-pass corner and passband gain with it (rows model_hp,
+model_lp and model_gain). The model's figures come from the amplitude of a 1 mV sine at each frequency of
+the transistors' ac grid. The passband gain error is the model less the transistors in dB, averaged over
+the grid from three times the high-pass to a third of the low-pass corner, and the table also gives the
+largest single point of that difference. Figures from ``signoff sim signoff/lufba.toml model --schematic
+--samples 0``, with the core from its schematic for both the transistors and the model's capacitances:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model at code 8 (Hz)
-     - Transistors at code 8 (Hz)
+     - High-pass, model and transistors (Hz)
      - Error (%)
+     - Low-pass, model and transistors (kHz)
+     - Error (%)
+     - Gain error, mean and largest (dB)
    * - tt
-     - 35.04
-     - 36.08
-     - 2.88
+     - 44.94 and 45.75
+     - 1.78
+     - 62.57 and 63.18
+     - 0.96
+     - -0.10 and 0.20
    * - ss_cold
-     - 32.21
-     - 33.11
-     - 2.71
+     - 40.00 and 40.67
+     - 1.64
+     - 63.85 and 64.94
+     - 1.68
+     - -0.09 and 0.19
    * - ss_hot
-     - 29.79
-     - 30.62
-     - 2.70
+     - 36.31 and 36.90
+     - 1.59
+     - 54.35 and 54.77
+     - 0.78
+     - -0.09 and 0.18
    * - ff_hot
-     - 39.78
-     - 41.16
-     - 3.35
+     - 52.28 and 53.31
+     - 1.92
+     - 58.72 and 58.23
+     - 0.84
+     - -0.13 and 0.22
    * - fs_hot
-     - 46.13
-     - 47.73
-     - 3.37
+     - 59.63 and 60.80
+     - 1.93
+     - 58.03 and 57.14
+     - 1.55
+     - -0.13 and 0.22
 
-The limit is 15%. The model's midband gain is 19.99 dB against 20.25 to 20.31 dB on the transistors,
-because it leaves out the rise that the drive's gate capacitance gives near the corner.
+The limits are 15% for the high-pass corner, 10% for the low-pass corner and plus or minus 0.2 dB for the
+mean gain error. The model's peak gain is 19.98 to 19.99 dB against 20.15 to 20.18 dB on the transistors,
+because a first-order model cannot follow the transistors' rise near the high-pass corner. The
+extracted view of these rows waits for the redrawn core, whose extraction does not yet match the
+schematic's one-device segments.
 
 The model's high-pass corner at every code at tt, ss_cold and fs_hot is recorded by ``make model-codes``
 in doc/records/model_codes.txt, and its THD against input amplitude (10 to 100 mV peak at 10 Hz,

@@ -257,6 +257,23 @@ tolerances, KLU, or raised iteration limits. A 61-point DC sweep took 4.2 minute
 one operating point a code, and the slope at plus and minus 300 mV only at codes 0 and 15, with the
 codes between interpolated. Its pseudo-resistor deck takes about 95 s.
 
+With one device a segment, the same deck reaches each operating point without gmin stepping, and all 48
+points (16 codes at 0 and plus and minus 300 mV) take 30 s at tt (bench model, schematic). Every code now
+has its own large-signal law. The interpolation had been far off, because the slope ratio at 300 mV is
+not linear in the code: at ss_cold it is 1.41 at code 0, 0.66 at code 8 and 0.66 at code 15, where the
+line between the end codes gives 1.01 at code 8, and at tt the law turns from sinh to tanh between codes
+9 and 10.
+
+Model bench on a core extraction without named inner nets
+----------------------------------------------------------
+
+With the one-device segments in the schematic and the old pseudo-resistor tiles still drawn, the core's
+layout no longer matches its schematic, so the extraction carries no schematic net names and the model
+bench finds no C1 or C2 on xn (``signoff sim signoff/lufba.toml model --corner tt``). The model's rows
+were run on the schematic (``--schematic``) until the core is redrawn. The bench also reads the
+schematic core now, whose array sits one level down in lufba_network, so it expands the project's own
+subcircuits before it looks for the MIM units.
+
 Model step cost in Icarus
 -------------------------
 

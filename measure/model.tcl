@@ -20,26 +20,10 @@ proc model::number {text} {
 
 # the lines of one subcircuit, continuation lines joined and comments dropped
 proc model::subcircuit {text name} {
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                error "continuation before any line"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
     set inside 0
     set body {}
     set found 0
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} [string tolower $line]]
+    foreach fields [model::netlist $text] {
         if {[lindex $fields 0] eq ".subckt" && [lindex $fields 1] eq [string tolower $name]} {
             set inside 1
             set found 1
@@ -56,6 +40,83 @@ proc model::subcircuit {text name} {
         error "subcircuit $name has no .ends"
     }
     return $body
+}
+
+# every line of a netlist as lower-case fields, continuation lines joined and comments dropped
+proc model::netlist {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "continuation before any line"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set result {}
+    foreach line $lines {
+        lappend result [regexp -all -inline {\S+} [string tolower $line]]
+    }
+    return $result
+}
+
+# the lines of one subcircuit with the project's own subcircuits under it expanded, inner nets named
+# instance/net; a kit device stays one line
+proc model::flatten {text name {prefix ""} {ports {}}} {
+    set body [model::subcircuit $text $name]
+    set names {}
+    foreach fields [model::netlist $text] {
+        if {[lindex $fields 0] eq ".subckt"} {
+            dict set names [lindex $fields 1] [lrange $fields 2 end]
+        }
+    }
+    set formal [dict get $names [string tolower $name]]
+    set map {}
+    foreach net $formal actual $ports {
+        if {$actual ne ""} {
+            dict set map $net $actual
+        }
+    }
+    set lines {}
+    foreach fields $body {
+        set kind [string index [lindex $fields 0] 0]
+        set last [expr {[llength $fields] - 1}]
+        if {$kind eq "x"} {
+            while {$last > 0 && [string match *=* [lindex $fields $last]]} {
+                incr last -1
+            }
+            set nets [lrange $fields 1 [expr {$last - 1}]]
+            set cell [lindex $fields $last]
+        } elseif {$kind eq "m"} {
+            set nets [lrange $fields 1 4]
+            set last 5
+        } else {
+            set nets [lrange $fields 1 2]
+            set last 3
+        }
+        set renamed {}
+        foreach net $nets {
+            if {[dict exists $map $net]} {
+                lappend renamed [dict get $map $net]
+            } elseif {$net eq "0" || $prefix eq ""} {
+                lappend renamed $net
+            } else {
+                lappend renamed $prefix$net
+            }
+        }
+        if {$kind eq "x" && [dict exists $names $cell]} {
+            lappend lines {*}[model::flatten $text $cell $prefix[lindex $fields 0]/ $renamed]
+        } else {
+            lappend lines [list $prefix[lindex $fields 0] {*}$renamed {*}[lrange $fields $last end]]
+        }
+    }
+    return $lines
 }
 
 # between two sets of nets: the w and l of each mim capacitor and the sum of the plain capacitors

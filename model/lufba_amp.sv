@@ -12,7 +12,8 @@ module lufba_amp #(
     input  logic       fs
 );
 
-    // typical values from the model bench at tt, overwritten by the parameter file
+    // typical values from the model bench at tt, overwritten by the parameter file; the capacitances are
+    // from the extracted core and the pseudo-resistor from its own block runs
     real c1 = 10.39e-12;
     real c2 = 1.039e-12;
     real c_in = 0.245e-12;
@@ -22,11 +23,11 @@ module lufba_amp #(
     real vout_min = 0.318;
     real vout_max = 1.583;
     real conductance [0:15] = '{
-        1.717e-12, 8.571e-12, 21.77e-12, 41.52e-12, 67.69e-12, 99.93e-12, 137.9e-12, 181.1e-12,
-        229.2e-12, 281.8e-12, 338.8e-12, 399.6e-12, 464.1e-12, 532.1e-12, 603.3e-12, 677.5e-12};
+        1.821e-12, 9.676e-12, 25.3e-12, 49.17e-12, 81.16e-12, 120.8e-12, 167.7e-12, 221.1e-12,
+        280.7e-12, 345.8e-12, 416.1e-12, 491.1e-12, 570.6e-12, 654.1e-12, 741.4e-12, 832.3e-12};
     real knee [0:15] = '{
-        0.2706, 0.2788, 0.2880, 0.2983, 0.3098, 0.3231, 0.3383, 0.3562,
-        0.3776, 0.4036, 0.4365, 0.4795, 0.5393, 0.6308, 0.7964, 1.264};
+        0.2805, 0.3085, 0.3420, 0.3801, 0.4233, 0.4740, 0.5393, 0.6365,
+        0.8145, 1.3202, -2.6089, -1.3537, -1.0503, -0.9020, -0.8122, -0.7517};
 
     // parameter file, one name = value a line, every name exactly once
     function automatic void read_parameters(input string path);

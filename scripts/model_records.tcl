@@ -68,14 +68,20 @@ if {$record eq "codes"} {
     foreach corner $corners {
         if {[catch {
             lassign [bench $corner build/model-codes/$corner] params figures
-            set column {}
+            set codes {}
             for {set code 0} {$code < 16} {incr code} {
-                if {![dict exists $figures fhp_code${code}_hz]} {
-                    error "no fhp_code${code}_hz"
-                }
-                lappend column [format %.4g [dict get $figures fhp_code${code}_hz]]
+                lappend codes $code
             }
-            foreach name {fhp_step_min hp_error_pct fhp_circuit_hz} {
+            set vref [expr {[supply $corner] / 2.0}]
+            set results [sine::corners $params $codes $vref 0.3 build/model-codes/$corner.sine]
+            set column {}
+            set highpass {}
+            foreach code $codes {
+                lappend highpass [dict get $results $code fhp_hz]
+                lappend column [format %.4g [lindex $highpass end]]
+            }
+            lappend column [format %.4g [model::step_min $highpass]]
+            foreach name {hp_error_pct fhp_circuit_hz} {
                 if {![dict exists $figures $name]} {
                     error "no $name"
                 }

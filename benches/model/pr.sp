@@ -1,4 +1,4 @@
-lufba_pr small-signal conductance at every code from the dac, and at +-300 mV at codes 0 and 15
+lufba_pr small-signal conductance at every code from the dac, at zero and at +-300 mV
 
 * supply, reference current and controls
 Vdd vdd 0 {vdd}
@@ -31,23 +31,16 @@ XPR vref b icode_fb ifix_fb pd vdd 0 lufba_pr
 set num_threads=1
 let supply = @Vdd[dc]
 
-* small-signal conductance at zero volts, every code
+* small-signal conductance at zero and at +-300 mV, every code
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter Vcode0 dc = supply * ($code % 2)
   alter Vcode1 dc = supply * (floor($code / 2) % 2)
   alter Vcode2 dc = supply * (floor($code / 4) % 2)
   alter Vcode3 dc = supply * (floor($code / 8) % 2)
+  alter Vacross dc = 0
   ac lin 1 1m 1m
   let conductance = real(-i(Vacross))
   echo "conductance$code = $&conductance"
-end
-
-* small-signal conductance at +-300 mV, lowest and highest code
-foreach code 0 15
-  alter Vcode0 dc = supply * ($code % 2)
-  alter Vcode1 dc = supply * (floor($code / 2) % 2)
-  alter Vcode2 dc = supply * (floor($code / 4) % 2)
-  alter Vcode3 dc = supply * (floor($code / 8) % 2)
   alter Vacross dc = 0.3
   ac lin 1 1m 1m
   let conductance = real(-i(Vacross))
@@ -56,7 +49,6 @@ foreach code 0 15
   ac lin 1 1m 1m
   let conductance = real(-i(Vacross))
   echo "low$code = $&conductance"
-  alter Vacross dc = 0
 end
 .endc
 .end

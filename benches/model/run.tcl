@@ -37,11 +37,13 @@ proc spice {name text} {
     append deck [join [lrange $lines 1 end] \n]
     write_text [file join $work $name.sp] $deck
     set log [file join $work $name.log]
-    if {[catch {exec sh -c "cd '$work' && ngspice -b '$name.sp' > '$name.log' 2>&1"} message]} {
-        error "$name: ngspice failed, see $log"
+
+    # notes on stderr would break the echoed lines, so each stream has its own file
+    if {[catch {exec sh -c "cd '$work' && ngspice -b '$name.sp' > '$name.log' 2> '$name.err'"} message]} {
+        error "$name: ngspice failed, see $log and $name.err"
     }
     set text [read_text $log]
-    foreach line [split $text \n] {
+    foreach line [split $text\n[read_text [file join $work $name.err]] \n] {
         if {[regexp -nocase {^\s*error\M} $line] || [regexp -nocase {simulation\(s\) aborted} $line]} {
             error "$name: $line"
         }
@@ -62,11 +64,43 @@ proc report {name value} {
     lappend figures $name $value
 }
 
+# model less circuit in dB over the band, the mean and the largest either way, at the model's frequencies
+# there; the circuit's grid holds each of them
+proc passband {model_freqs model_mags freqs mags low high} {
+    set differences {}
+    foreach f $model_freqs m $model_mags {
+        if {$f < $low || $f > $high} {
+            continue
+        }
+        set found ""
+        foreach g $freqs n $mags {
+            if {abs($g / $f - 1) < 1e-6} {
+                set found $n
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "no circuit point at $f Hz"
+        }
+        lappend differences [expr {20 * log10($m / abs($found))}]
+    }
+    if {[llength $differences] < 6} {
+        error "[llength $differences] points in the passband, at least 6 needed"
+    }
+    set sum 0.0
+    set largest 0.0
+    foreach difference $differences {
+        set sum [expr {$sum + $difference}]
+        set largest [expr {max($largest, abs($difference))}]
+    }
+    return [list [expr {$sum / [llength $differences]}] $largest]
+}
+
 proc run {} {
     global root work vdd mim pi env
 
     # capacitors of the extracted core, one simulated unit for each mim size
-    set core [model::subcircuit [read_text $env(SIGNOFF_NETLIST)] lufba_core]
+    set core [model::flatten [read_text $env(SIGNOFF_NETLIST)] lufba_core]
     lassign [model::capacitance $core xn vin $mim] c1_sizes c1_wire
     lassign [model::capacitance $core xn {vout amp} $mim] c2_sizes c2_wire
     set others [model::others $core xn {vin vout amp}]
@@ -103,12 +137,11 @@ proc run {} {
     # pseudo-resistor against code, fed by the dac
     set log [spice pr [read_text [file join $root benches model pr.sp]]]
     set conductances {}
+    set ratios {}
     for {set code 0} {$code < 16} {incr code} {
-        lappend conductances [figure $log conductance$code]
-    }
-    foreach code {0 15} {
-        set ratio [expr {([figure $log high$code] + [figure $log low$code]) / 2.0 / [lindex $conductances $code]}]
-        set ratio_at($code) $ratio
+        set conductance [figure $log conductance$code]
+        lappend conductances $conductance
+        lappend ratios [expr {([figure $log high$code] + [figure $log low$code]) / 2.0 / $conductance}]
     }
 
     # ota with its load, and its output range
@@ -156,10 +189,9 @@ proc run {} {
         lappend parameters conductance$code [lindex $conductances $code]
     }
 
-    # slope ratio at +-300 mV taken at codes 0 and 15 only, linear over the code between, to save 28 operating points
+    # large-signal law of each code from its own slope ratio at +-300 mV
     for {set code 0} {$code < 16} {incr code} {
-        set ratio [expr {$ratio_at(0) + ($ratio_at(15) - $ratio_at(0)) * $code / 15.0}]
-        lappend parameters knee$code [model::knee $ratio 0.3]
+        lappend parameters knee$code [model::knee [lindex $ratios $code] 0.3]
     }
     set text ""
     foreach {name value} $parameters {
@@ -168,32 +200,32 @@ proc run {} {
     set params [file join $work lufba_amp.params]
     write_text $params $text
 
-    # the model's own corners from sine amplitudes, every code
-    set codes {}
-    for {set code 0} {$code < 16} {incr code} {
-        lappend codes $code
-    }
-    set results [sine::corners $params $codes [expr {$vdd / 2.0}] 0.3 [file join $work sine]]
+    # the model's own corners and gain from sine amplitudes at code 8, as the transistors ran
+    set results [sine::corners $params 8 [expr {$vdd / 2.0}] 0.3 [file join $work sine]]
 
     # figures
     set model [dict get $results 8]
     set fhp_model [dict get $model fhp_hz]
     set fhp_circuit [dict get $circuit fhp_hz]
+    set flp_model [dict get $model flp_hz]
+    set flp_circuit [dict get $circuit flp_hz]
+    lassign [passband [dict get $model freqs] [dict get $model mags] $freqs $mags \
+        [expr {3 * $fhp_circuit}] [expr {$flp_circuit / 3}]] gain_error gain_deviation
     report hp_error_pct [expr {abs($fhp_model - $fhp_circuit) / $fhp_circuit * 100.0}]
+    report lp_error_pct [expr {abs($flp_model - $flp_circuit) / $flp_circuit * 100.0}]
+    report gain_error_db $gain_error
+    report gain_deviation_db $gain_deviation
+    report gain_peak_error_db [expr {[dict get $model gain_db] - [dict get $circuit gain_db]}]
     report fhp_model_hz $fhp_model
     report fhp_circuit_hz $fhp_circuit
-    report flp_model_hz [dict get $model flp_hz]
-    report flp_circuit_hz [dict get $circuit flp_hz]
+    report flp_model_hz $flp_model
+    report flp_circuit_hz $flp_circuit
     report gain_model_db [dict get $model gain_db]
     report gain_circuit_db [dict get $circuit gain_db]
-    set corners {}
-    foreach code $codes {
-        set corner [dict get $results $code fhp_hz]
-        lappend corners $corner
-        report fhp_code${code}_hz $corner
-    }
-    report fhp_step_min [model::step_min $corners]
-    report fhp_ratio_code15_code0 [expr {[lindex $corners end] / [lindex $corners 0]}]
+
+    # the code table that the model takes: the high-pass corner goes as the conductance
+    report conductance_step_min [model::step_min $conductances]
+    report conductance_ratio_code15_code0 [expr {[lindex $conductances end] / [lindex $conductances 0]}]
     report c1_pf [expr {$c1 * 1e12}]
     report c2_pf [expr {$c2 * 1e12}]
     report c_in_pf [expr {$c_in * 1e12}]
@@ -205,8 +237,9 @@ proc run {} {
     report conductance_code0_ps [expr {[lindex $conductances 0] * 1e12}]
     report conductance_code8_ps [expr {[lindex $conductances 8] * 1e12}]
     report conductance_code15_ps [expr {[lindex $conductances 15] * 1e12}]
-    report slope_ratio_code0 $ratio_at(0)
-    report slope_ratio_code15 $ratio_at(15)
+    foreach code {0 8 15} {
+        report slope_ratio_code$code [lindex $ratios $code]
+    }
     report vout_min_v $vout_min
     report vout_max_v $vout_max
 }

@@ -14,9 +14,21 @@ proc sine::parameters {path} {
     return $values
 }
 
-# largest step of the 1, 2, 5 series that gives at least points steps a period
-proc sine::step {frequency points} {
-    set limit [expr {1.0 / $frequency / $points}]
+# output time constant of the model, from its own equations
+proc sine::tau_l {values} {
+    foreach name {c1 c2 c_in c_out c_load gm} {
+        if {![dict exists $values $name]} {
+            error "parameters have no $name"
+        }
+        set $name [dict get $values $name]
+    }
+    set beta [expr {$c2 / ($c1 + $c2 + $c_in)}]
+    return [expr {($c_load + $c_out + $c2 * ($c1 + $c_in) / ($c1 + $c2 + $c_in)) / ($gm * $beta)}]
+}
+
+# largest step of the 1, 2, 5 series that gives at least points steps a period and is at most limit
+proc sine::step {frequency points limit} {
+    set limit [expr {min($limit, 1.0 / $frequency / $points)}]
     set decade [expr {10.0 ** floor(log10($limit))}]
     foreach factor {5 2 1} {
         if {$factor * $decade <= $limit * (1 + 1e-9)} {
@@ -30,9 +42,12 @@ proc sine::step {frequency points} {
 proc sine::run {params jobs points vref offset folder} {
     variable root
     file mkdir $folder
+
+    # the model refuses a step longer than its output time constant
+    set tau_l [sine::tau_l [sine::parameters $params]]
     set groups {}
     foreach job $jobs {
-        dict lappend groups [sine::step [lindex $job 1] $points] $job
+        dict lappend groups [sine::step [lindex $job 1] $points $tau_l] $job
     }
     set records {}
     dict for {step group} $groups {
@@ -64,38 +79,39 @@ proc sine::run {params jobs points vref offset folder} {
 }
 
 # high-pass and low-pass corners and peak gain of the model at each code, from the amplitude of a 1 mV
-# sine over the last 3 of 6 cycles, on the ac bench's grid around both corners, the peak and each decade
-proc sine::corners {params codes vref offset folder} {
+# sine, on the ac bench's grid around both corners and the peak, and at four points a decade between;
+# density is the grid's points a decade around the high-pass corner
+proc sine::corners {params codes vref offset folder {density 20}} {
     set values [sine::parameters $params]
-    foreach name {c1 c2 c_in c_out c_load gm} {
-        if {![dict exists $values $name]} {
-            error "$params has no $name"
-        }
-        set $name [dict get $values $name]
-    }
     set pi [expr {acos(-1.0)}]
     set amplitude 1e-3
 
     # sweep ranges from the model's own equations
-    set beta [expr {$c2 / ($c1 + $c2 + $c_in)}]
-    set tau_l [expr {($c_load + $c_out + $c2 * ($c1 + $c_in) / ($c1 + $c2 + $c_in)) / ($gm * $beta)}]
-    set low_pass [expr {1.0 / (2 * $pi * $tau_l)}]
+    set low_pass [expr {1.0 / (2 * $pi * [sine::tau_l $values])}]
+    set c2 [dict get $values c2]
     set jobs {}
     foreach code $codes {
         set high_pass [expr {[dict get $values conductance$code] / (2 * $pi * $c2)}]
-        set peak [expr {sqrt($high_pass * $low_pass)}]
         set points {}
-        foreach {centre width} [list $high_pass 3 $peak 1.5 $low_pass 3] {
+        set n [expr {int(ceil($density * log10($high_pass / 3)))}]
+        for {} {$n <= int(floor($density * log10($high_pass * 3)))} {incr n} {
+            lappend points [expr {20.0 * $n / $density}]
+        }
+        set peak [expr {sqrt($high_pass * $low_pass)}]
+        foreach {centre width} [list $peak 1.5 $low_pass 3] {
             for {set n [expr {int(floor(20 * log10($centre / $width)))}]} {$n <= int(ceil(20 * log10($centre * $width)))} {incr n} {
                 lappend points $n
             }
         }
-        for {set n [expr {20 * int(ceil(log10($high_pass * 3)))}]} {$n < 20 * log10($low_pass / 3)} {incr n 20} {
+        for {set n [expr {5 * int(ceil(4 * log10($high_pass * 3)))}]} {$n < 20 * log10($low_pass / 3)} {incr n 5} {
             lappend points $n
         }
-        foreach n [lsort -integer -unique $points] {
+        # the transient of the high-pass state has gone within 5 tau_h, so low tones need few cycles
+        foreach n [lsort -real -unique $points] {
             set frequency [expr {10.0 ** ($n / 20.0)}]
-            lappend jobs [list $code $frequency $amplitude 6 3 [file join $folder code${code}_$n.txt]]
+            set cycles [expr {min(6, max(2, 1 + int(ceil(5 * $frequency / (2 * $pi * $high_pass)))))}]
+            set recorded [expr {$cycles == 6 ? 3 : 1}]
+            lappend jobs [list $code $frequency $amplitude $cycles $recorded [file join $folder code${code}_[format %.2f $n].txt]]
         }
     }
 
@@ -113,7 +129,7 @@ proc sine::corners {params codes vref offset folder} {
             lappend freqs $frequency
             lappend mags [expr {[lindex [thd::harmonics $times $values $frequency $recorded 1] 0] / $amplitude}]
         }
-        dict set results $code [bandpass::corners $freqs $mags]
+        dict set results $code [dict merge [bandpass::corners $freqs $mags] [dict create freqs $freqs mags $mags]]
     }
     return $results
 }

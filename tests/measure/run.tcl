@@ -208,6 +208,12 @@ check model_capacitance_refused {
         && [fails {model::capacitance {{c1 xn vin c=1p}} xn vin sky130_fd_pr__cap_mim_m3_1}]
         && [fails {model::capacitance {{c1 xn vin 1x}} xn vin sky130_fd_pr__cap_mim_m3_1}]}
 }
+check model_flatten_hierarchy {
+    set text ".subckt top a b\nX1 a n inner\nC1 n b 1p\n.ends\n.subckt inner p q\nXC p q sky130_fd_pr__cap_mim_m3_1 w=2\n+ l=2\nC3 q m 1f\n.ends\n"
+    set lines [model::flatten $text top]
+    expr {$lines eq {{x1/xc a n sky130_fd_pr__cap_mim_m3_1 w=2 l=2} {x1/c3 n x1/m 1f} {c1 n b 1p}}
+        && [fails {model::flatten $text missing}]}
+}
 check model_knee_known {
     expr {[near [model::knee [expr {cosh(0.3 / 0.25)}] 0.3] 0.25 1e-9]
         && [near [model::knee [expr {1.0 / cosh(0.3 / 0.4) ** 2}] 0.3] -0.4 1e-9]

@@ -61,8 +61,11 @@ gain of 20.22 to 20.25 dB over the five corners on its block bench with bench bi
 extraction. That run ends in SIGNOFF PASS. Its notes name the OTA, PR and switches as not laid out,
 because they are drawn inside lufba_core and have no layout of their own.
 
-The real-number model agrees with the transistors on the high-pass corner at code 8 within 2.7 to
-3.4% over the five corners (row model_hp, limit 15%, bench model). The sequencer's self-checking
+The real-number model agrees with the transistors at code 8 over the five corners within 1.6 to 1.9%
+on the high-pass corner (row model_hp, limit 15%), 0.8 to 1.7% on the low-pass corner (row model_lp,
+limit 10%) and -0.09 to -0.13 dB on the mean passband gain (row model_gain, limit 0.2 dB), from
+`signoff sim signoff/lufba.toml model --schematic --samples 0` on the schematic core, since the drawn
+core does not yet have the one-device segments. The sequencer's self-checking
 testbench around the model counts no failed check, its reset test finds no unknown output (rows
 seq_bench and seq_reset, bench seq), and the sequencer routed by the stock OpenROAD flow on sky130hd
 has a worst setup slack of 1.41 ns, a worst hold slack of 0.16 ns and no routing, antenna or DRC
