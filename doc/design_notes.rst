@@ -456,3 +456,11 @@ bench at tt, code 0, offset +0.3 V, in 105 s against 153 s, with a settle time o
 final level of -0.1024 mV against -0.1027 mV, and at most 0.3 uV between the two waveforms. The
 transient benches (settle, settle_window, startup, supply, function) run with ``klu``. The noise bench
 does not, since KLU does not serve .noise.
+
+Sequencer bench voided by the model's refusal
+---------------------------------------------
+
+The case that shows the model refusing a 3 us step echoed the simulator's output, whose fatal line
+sign-off takes for a failed run, so rows seq_bench and seq_reset had no value although the bench
+counted no failure (``signoff sim signoff/lufba.toml seq``). The bench now echoes that output only when
+the refusal is missing.

@@ -45,9 +45,11 @@ proc step_refused {} {
         return 0
     }
     set image [compile lufba_amp_step_long $sources -Plufba_amp_step_tb.STEP=3e-6]
+
+    # the refusal is a fatal line, which sign-off takes for a failed run, so it is echoed only on a miss
     set failed [catch {exec vvp -n $image 2>@1} output]
-    puts $output
     if {!$failed || ![string match "*longer than the output time constant*" $output] || [regexp -line {^vout = } $output]} {
+        puts $output
         puts "lufba_amp_step_tb: a 3 us step was not refused"
         return 0
     }
