@@ -5,10 +5,10 @@ LUFBA is a duty-cycled band-pass amplifier for biopotential electrodes (ECG and 
 electrode couples through C1 (10 pF) into the inverting input of a folded-cascode OTA, and C2 (1 pF)
 closes the loop, so the midband gain is C1/C2 (20 dB). A segmented pseudo-resistor across C2 sets the
 DC level and the high-pass corner, which a 4-bit code programs from 0.26 Hz to 107 Hz at the typical
-corner. Each segment's gate follows the average of the segment's two end nodes, so its resistance holds
+corner (``make plots``, extracted). Each segment's gate follows the average of the segment's two end nodes, so its resistance holds
 as the signal swings. The amplifier powers down between acquisition windows. After enable, a
-sequencer holds the fast-settle switches for 16 cycles of a 32.768 kHz clock, and the output is on its
-baseline within 0.11 ms.
+sequencer holds the fast-settle switches for 16 cycles of a 32.768 kHz clock, and the signal path is
+live 18 to 19 clock periods (549 to 580 us) after enable, with the output already on its baseline.
 
 .. code-block:: text
 
@@ -30,13 +30,16 @@ real-number model ``lufba_amp`` (SystemVerilog) for chip-level simulation.
 Sources of the figures
 ----------------------
 
-Every figure names the run that made it and the netlist it was simulated on:
+Every figure names the run that made it and the view it was simulated on:
 
 * **extracted**: the drawn core from its layout extraction with capacitance, and the bias block, the
   DAC, the input inverters and the sequencer's buffer cells from their schematics with junction areas
   and estimated wire loads. This is what sign-off simulates.
-* **model**: the real-number model ``lufba_amp`` with parameters from block simulations at the same
-  corner.
+* **schematic**: every block from its schematic, the core included (``signoff sim --schematic``).
+* **model**: the real-number model ``lufba_amp``. Its parameters come from block simulations at the
+  same corner, whose own views are given with the model.
+* **RTL**: the sequencer ``lufba_seq`` as written, in Icarus or in co-simulation with ngspice.
+* **routed**: the sequencer after the stock OpenROAD flow, timed by the flow's finish stage.
 
 The runs are ``make test`` (the whole sign-off run, ``signoff run signoff/lufba.toml``, on a clean
 clone), ``make plots`` (``signoff sim`` of the ac, noise, settle and thd benches, with 16 codes at tt,
@@ -127,7 +130,8 @@ Electrical characteristics
 
 Minimum, typical (tt) and maximum over the five sign-off corners: tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C), ff_hot (ff, 1.98 V, 70 C) and fs_hot (fs, 1.98 V, 70 C).
-All rows are from ``make test``, extracted.
+All rows are from ``make test``, extracted. The supply rejection rows are to be filled from its bench
+psrr, a small signal on vdd referred to the input.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +221,18 @@ All rows are from ``make test``, extracted.
      -
      - uA
      - 8 or less
+   * - Supply rejection, input-referred, 50 Hz
+     - to be filled from bench psrr
+     - to be filled from bench psrr
+     - to be filled from bench psrr
+     - dB
+     - 60 or more
+   * - Supply rejection, input-referred, 1 kHz
+     - to be filled from bench psrr
+     - to be filled from bench psrr
+     - to be filled from bench psrr
+     - dB
+     - 60 or more
 
 The midband gain is the largest value of the response, between 3 and 60 Hz. It lies about 0.25 dB
 above the gain at 1 kHz (19.96 dB), because the gate capacitance of the pseudo-resistor's drive turns
@@ -258,6 +274,48 @@ Mismatch, 24 fixed-seed samples (``make test``, extracted):
 The high-pass corner's sigma is 13.7% at code 0 and 15.5% at code 15 at tt. The pair current of each
 segment is the difference of a fixed tail and the code sink, so their mismatch is amplified at high
 codes.
+
+Temperature margin
+~~~~~~~~~~~~~~~~~~
+
+The ac bench also runs at 85 C, 15 C above the operating range, at the three hot corners (rows
+gain_85c, lp_corner_85c, hp_code0_85c and hp_code15_85c of ``make test``, extracted), because the
+junction leakage on the amplifier's inputs grows with temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 10 14
+
+   * - Parameter at 85 C
+     - ss_hot
+     - ff_hot
+     - fs_hot
+     - Unit
+     - Limit
+   * - Midband gain, codes 0 and 15
+     - to be filled from ac at 85 C
+     - to be filled from ac at 85 C
+     - to be filled from ac at 85 C
+     - dB
+     - 19.5 to 20.5
+   * - Low-pass corner, codes 0 and 15
+     - to be filled from ac at 85 C
+     - to be filled from ac at 85 C
+     - to be filled from ac at 85 C
+     - kHz
+     - 10 or more
+   * - High-pass corner, code 0
+     - to be filled from ac at 85 C
+     - to be filled from ac at 85 C
+     - to be filled from ac at 85 C
+     - Hz
+     - 2 or less
+   * - High-pass corner, code 15
+     - to be filled from ac at 85 C
+     - to be filled from ac at 85 C
+     - to be filled from ac at 85 C
+     - Hz
+     - 10 or more
 
 Stretch figures (``make test``, extracted): THD for a 60 mV peak input at 10 Hz at tt is 0.76%
 (goal 1%), and the power-down current is at most 3.4 nA at fs_hot (goal 20 nA at 70 C).
@@ -360,26 +418,47 @@ In power-down (pd high) every bias output is cut, S1 shorts C2, S2 ties the non-
 vref, S3 holds vout at vref, and every segment gate of both pseudo-resistors is pulled to vss. C1 keeps
 the electrode offset as charge, so the next window does not have to charge it again.
 
+The sequencer steps on the rising edges of its 32.768 kHz clock (period 30.5 us), and its two-flop
+synchroniser puts the first step on the third edge after en changes. The times follow from the RTL
+(rtl/lufba_seq.sv, HOLD = 16), and the self-checking testbench checks every edge count (bench seq,
+RTL with the model).
+
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 44 32 24
 
    * - Step
-     - Time
+     - Time after en rises
+     - Source and view
    * - en rises
      - 0
-   * - pd falls, after the two-flop synchroniser
-     - 1 to 2 clock periods (31 to 61 us)
-   * - bias up
+     -
+   * - pd falls (state SETTLE), bias starts and S3 opens, while S1 and S2 stay closed
+     - third clock edge, 2 to 3 clock periods (61 to 92 us)
+     - RTL
+   * - bias up, every branch within 10% of its settled current
      - at most 103.6 us after pd falls
-   * - fs falls, S1 and S2 open together
-     - 16 clock periods after pd falls (0.49 ms)
-   * - output within 20 mV of its level at 200 ms
-     - at most 0.101 ms after en
+     - row startup, ``make test``, extracted
+   * - fs falls (state RUN), S1 and S2 open together, and the signal path is live
+     - 16 edges after pd, 18 to 19 clock periods (549 to 580 us)
+     - RTL
+   * - en falls, then pd and fs rise together (state OFF), S3 holds vout at vref
+     - third clock edge, 2 to 3 clock periods (61 to 92 us) after en falls
+     - RTL
+
+While pd is high S3 holds vout at vref, and during the hold S1 closes the OTA's loop at unity gain, so
+vout stays near vref until fs falls, although the amplifier does not pass the electrode's signal
+before then. The settle runs (en at 1 ms, fs falling 564 us later, codes 0 and 15, offsets of plus and
+minus 300 mV) were repeated on the schematic with the one-device segments at the five corners
+(``signoff sim signoff/lufba.toml settle --schematic --samples 0``). The output moves up to 30.4 mV
+from its final level while the bias starts (ss_cold) and is back within 20 mV at most 0.099 ms after
+en, where the row settle allows 2 ms. At tt it never leaves the band. In the millisecond after fs falls
+it moves at most 0.19 mV (fs_hot), and it ends 0.10 to 0.21 mV below vref at 200 ms. The settling
+rows of ``make test`` (settle and settle_window, extracted, with the sequencer in co-simulation) give
+at most 0.101 ms. At every corner the output therefore reaches its baseline well before the signal
+path is live, and a system should take samples from 19 clock periods after en.
 
 If en falls during the hold, the sequencer returns to power-down and starts again on the next rise.
-The settling figures are from ``make test`` (rows settle and settle_window), extracted, with the
-sequencer in co-simulation.
 
 .. figure:: plots/enable.png
 
@@ -408,23 +487,35 @@ pseudo-resistor from its own block runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 75
+   :widths: 22 58 20
 
    * - Parameter
      - Source at each corner
+     - View
    * - c1, c2
      - MIM units of the core, each size simulated once at 1 kHz, plus the wiring between the nets
+     - core as simulated (extracted in sign-off)
    * - c_in
      - wiring on xn to other nets, plus the OTA's input capacitance
+     - core as simulated, OTA schematic
    * - gm, c_out
      - OTA with the 2 pF load, transconductance and unity-gain frequency
+     - schematic
    * - vout_min, vout_max
      - OTA output levels where its gain falls to 40 dB
+     - schematic
    * - conductance0 to conductance15
      - pseudo-resistor at each code, small-signal conductance at zero volts across
+     - schematic
    * - knee0 to knee15
      - pseudo-resistor at each code, the mean of its small-signal conductances at plus and minus 300 mV
        against that at zero
+     - schematic
+
+The block runs take the schematics of the OTA, the pseudo-resistor, the DAC and the bias block, since
+none has a layout of its own (the OTA and both pseudo-resistors are drawn only inside the core). The
+transistor amplifier against which the model is judged
+is the core as simulated, with the rest of lufba around it.
 
 Every code has its own large-signal law. Where the conductance at 300 mV exceeds that at zero, the
 current is G k sinh(V/k), and where it falls below, G k tanh(V/k) with k negative, k being chosen so that
@@ -488,7 +579,8 @@ extracted view of these rows waits for the redrawn core, whose extraction does n
 schematic's one-device segments.
 
 The model's high-pass corner at every code at tt, ss_cold and fs_hot is recorded by ``make model-codes``
-in doc/records/model_codes.txt, and its THD against input amplitude (10 to 100 mV peak at 10 Hz,
+in doc/records/model_codes.txt (model, with its parameters from the model bench on the core as
+extracted), and its THD against input amplitude (10 to 100 mV peak at 10 Hz,
 code 0, tt) by ``make model-thd`` in doc/records/model_thd.txt. Both are drawn with the transistor
 figures in the curves below. Model figures stand only where the model's equations hold, because it
 leaves out the OTA's own distortion, noise, switch charge injection and bias start-up.
@@ -529,10 +621,10 @@ starts the hold again.
 The self-checking testbench (benches/seq/lufba_seq_tb.sv, bench seq, ``make seq``) runs the sequencer
 with the model under a clock that never stops, en at seven phases of the clock, pulses of 0 to 18
 edges, drops inside the hold, reset inside the hold and inside a window, and a 300 mV electrode offset.
-It counts 0 failed checks over 36,888 clock edges. Note that the model returns to its baseline as soon
+It counts 0 failed checks over 36,888 clock edges (RTL with the model). Note that the model returns to its baseline as soon
 as fs falls, because it has no switch charge injection and no bias start-up, so the 2 ms settling check
 there shows the order of pd, fs and the offset storage, and the transistor rows settle and
-settle_window show the settling itself. The reset test (benches/seq/lufba_seq_reset_tb.sv) finds no
+settle_window show the settling itself. The reset test (benches/seq/lufba_seq_reset_tb.sv, RTL in Icarus) finds no
 unknown or floating value on pd, fs, the state, the synchroniser or the counter at 174 points after
 reset, with the clock started before, during and after reset.
 
@@ -544,7 +636,7 @@ derate. The routed block has no routing, antenna or DRC violation.
    :header-rows: 1
    :widths: 60 20 20
 
-   * - Figure (``make flow``)
+   * - Figure (``make flow``, routed)
      - Value
      - Unit
    * - Cells (fill and taps excluded)
@@ -583,10 +675,10 @@ return to vref, so the reference buffer sees the charge of C1' and of the load a
 power-down edge.
 
 The amplifier needs exactly 1 uA into ibias, from a reference that stays on or starts with the
-amplifier. Its supply current of 3.05 uA at tt and code 15 excludes that reference.
+amplifier. Its supply current of 3.05 uA at tt and code 15 (``make test``, extracted) excludes that reference.
 
 The load on vout is a 2 pF sampler. With it the low-pass corner is at least 49.0 kHz at every code of
-the code table (``make plots``), and a larger load lowers it.
+the code table (``make plots``, extracted), and a larger load lowers it.
 
 The code pins are static in every bench, and a code change during a window has not been simulated.
 The sequencer's clock must run whenever en can change, because pd and fs change only on its edges.
