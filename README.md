@@ -72,8 +72,8 @@ seq_bench and seq_reset, bench seq), and the sequencer routed by the stock OpenR
 has a worst setup slack of 1.41 ns, a worst hold slack of 0.16 ns and no routing, antenna or DRC
 violation at the slow and fast corners with a 5% derate (rows flow_setup, flow_hold and
 flow_violations, bench flow). Four planted faults are caught: pr_bias_swapped (row hp_code0),
-dac_bit3_halved (row idac_dnl of the DAC's code-table bench idac_codes, about 2 s a corner), seq_hold_short (row seq_bench) and, in the
-core's configuration, caps_dummy_column (LVS).
+dac_bit3_halved (row idac_dnl of the DAC's code-table bench idac_codes, about 2 s a corner),
+seq_hold_short (row seq_bench) and, in the core's configuration, caps_dummy_column (LVS).
 
 Of the stretch rows, THD for a 60 mV peak input at tt is 0.76% against a goal of 1%, and the power-down
 current is 3.4 nA at fs_hot against a goal of 20 nA. What is not met is listed in `signoff/pending`,
