@@ -12,7 +12,8 @@ module lufba_amp #(
     input  logic       fs
 );
 
-    // typical values from the model bench at tt, overwritten by the parameter file
+    // typical values from the model bench at tt, overwritten by the parameter file; the capacitances are
+    // from the extracted core and the pseudo-resistor from its own block runs
     real c1 = 10.39e-12;
     real c2 = 1.039e-12;
     real c_in = 0.245e-12;
@@ -22,11 +23,11 @@ module lufba_amp #(
     real vout_min = 0.318;
     real vout_max = 1.583;
     real conductance [0:15] = '{
-        1.717e-12, 8.571e-12, 21.77e-12, 41.52e-12, 67.69e-12, 99.93e-12, 137.9e-12, 181.1e-12,
-        229.2e-12, 281.8e-12, 338.8e-12, 399.6e-12, 464.1e-12, 532.1e-12, 603.3e-12, 677.5e-12};
+        1.821e-12, 9.676e-12, 25.3e-12, 49.17e-12, 81.16e-12, 120.8e-12, 167.7e-12, 221.1e-12,
+        280.7e-12, 345.8e-12, 416.1e-12, 491.1e-12, 570.6e-12, 654.1e-12, 741.4e-12, 832.3e-12};
     real knee [0:15] = '{
-        0.2706, 0.2788, 0.2880, 0.2983, 0.3098, 0.3231, 0.3383, 0.3562,
-        0.3776, 0.4036, 0.4365, 0.4795, 0.5393, 0.6308, 0.7964, 1.264};
+        0.2805, 0.3085, 0.3420, 0.3801, 0.4233, 0.4740, 0.5393, 0.6365,
+        0.8145, 1.3202, -2.6089, -1.3537, -1.0503, -0.9020, -0.8122, -0.7517};
 
     // parameter file, one name = value a line, every name exactly once
     function automatic void read_parameters(input string path);
@@ -92,6 +93,11 @@ module lufba_amp #(
         beta = c2 / (c1 + c2 + c_in);
         c_effective = c_load + c_out + c2 * (c1 + c_in) / (c1 + c2 + c_in);
         tau_l = c_effective / (gm * beta);
+
+        // beyond 2 tau_l the bilinear pole turns negative and the output rings past its range
+        if (STEP > tau_l) begin
+            $fatal(1, "lufba_amp: STEP %g s is longer than the output time constant tau_l %g s", STEP, tau_l);
+        end
         pole_feedback = 1 - 2 * tau_l / STEP;
         pole_gain = 1 / (1 + 2 * tau_l / STEP);
     end
@@ -107,7 +113,11 @@ module lufba_amp #(
     real g;
     real k;
     real last_vin = 0;
-    int index = 0;
+    bit unknown = 0;
+
+    // a real has no x, so an unknown output reads NaN
+    real nan;
+    initial nan = $bitstoreal(64'h7ff8_0000_0000_0000);
 
     // network output and pseudo-resistor current for the present charge
     task evaluate;
@@ -143,13 +153,24 @@ module lufba_amp #(
         real change;
 
         #(STEP);
-        index = $isunknown(code) ? 0 : code;
-        g = conductance[index];
-        k = knee[index];
 
-        // power-down and fast settle: C2 shorted, C1 stores vin against vref, output at vref
-        if (pd !== 1'b0 || fs !== 1'b0) begin
-            if (fs !== 1'b0) begin
+        // an x or z on code, pd or fs leaves the stored charge unknown until fs stores vin again;
+        // each input is tested apart, because Icarus 13 gives a stale $isunknown of a concatenation
+        if ($isunknown(code) || $isunknown(pd) || $isunknown(fs)) begin
+            if (!unknown) begin
+                $warning("lufba_amp: code, pd, fs = %b, %b, %b; vout is unknown (NaN) until fs stores vin again",
+                    code, pd, fs);
+            end
+            unknown = 1;
+            charge = nan;
+            network = nan;
+            pole = nan;
+        end else if (pd || fs) begin
+            unknown = 0;
+            g = conductance[code];
+
+            // power-down and fast settle: C2 shorted, C1 stores vin against vref, output at vref
+            if (fs) begin
                 charge = c1 * (vref - vin);
             end
             network = vref;
@@ -159,6 +180,9 @@ module lufba_amp #(
             slope = g;
             capacitance = c2;
         end else begin
+            unknown = 0;
+            g = conductance[code];
+            k = knee[code];
 
             // C2 charge through the pseudo-resistor, one trapezoidal step (the bilinear transform) linearised
             // at the last point, exact for a linear law and within a tiny fraction of the step's current otherwise

@@ -9,7 +9,8 @@ holds as the signal swings. Every PMOS of the pseudo-resistor sits in a well on 
 drive's thresholds and body effect cancelled and its devices saturated from the slow cold to the fast
 hot corners. A 4-bit current DAC programs the corner, which goes as about (code + 1) to the power 2.3.
 The amplifier powers down between acquisition windows, and a sequencer holds fast-settle switches for
-16 cycles of a 32.768 kHz clock after enable, so the output is on its baseline well inside 2 ms.
+16 cycles of a 32.768 kHz clock after enable. The output is on its baseline within about 0.1 ms, and
+the signal path is live 18 to 19 clock periods (549 to 580 us) after enable.
 
 ```
                   C1 10p                          C2 1p
@@ -61,15 +62,18 @@ gain of 20.22 to 20.25 dB over the five corners on its block bench with bench bi
 extraction. That run ends in SIGNOFF PASS. Its notes name the OTA, PR and switches as not laid out,
 because they are drawn inside lufba_core and have no layout of their own.
 
-The real-number model agrees with the transistors on the high-pass corner at code 8 within 2.7 to
-3.4% over the five corners (row model_hp, limit 15%, bench model). The sequencer's self-checking
+The real-number model agrees with the transistors at code 8 over the five corners within 1.6 to 1.9%
+on the high-pass corner (row model_hp, limit 15%), 0.8 to 1.7% on the low-pass corner (row model_lp,
+limit 10%) and -0.09 to -0.13 dB on the mean passband gain (row model_gain, limit 0.2 dB), from
+`signoff sim signoff/lufba.toml model --schematic --samples 0` on the schematic core, since the drawn
+core does not yet have the one-device segments. The sequencer's self-checking
 testbench around the model counts no failed check, its reset test finds no unknown output (rows
 seq_bench and seq_reset, bench seq), and the sequencer routed by the stock OpenROAD flow on sky130hd
 has a worst setup slack of 1.41 ns, a worst hold slack of 0.16 ns and no routing, antenna or DRC
 violation at the slow and fast corners with a 5% derate (rows flow_setup, flow_hold and
 flow_violations, bench flow). Four planted faults are caught: pr_bias_swapped (row hp_code0),
-dac_bit3_halved (row hp_code_monotonic of the model bench), seq_hold_short (row seq_bench) and, in the
-core's configuration, caps_dummy_column (LVS).
+dac_bit3_halved (row idac_dnl of the DAC's code-table bench idac_codes, about 2 s a corner),
+seq_hold_short (row seq_bench) and, in the core's configuration, caps_dummy_column (LVS).
 
 Of the stretch rows, THD for a 60 mV peak input at tt is 0.76% against a goal of 1%, and the power-down
 current is 3.4 nA at fs_hot against a goal of 20 nA. What is not met is listed in `signoff/pending`,
