@@ -25,6 +25,11 @@ proc figures {config bench corner arguments} {
         if {![regexp "^$bench $corner\[ :\]" $line]} {
             continue
         }
+
+        # the ac bench also prints its 85 C rows at the same corner
+        if {[regexp {^[^:]* temp=} $line]} {
+            continue
+        }
         foreach {- name value} [regexp -all -inline {\m([a-z_0-9]+)=([-+0-9.eE]+)(?=[ ,;]|$)} $line] {
             dict set values $name $value
         }
