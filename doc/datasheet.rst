@@ -579,9 +579,9 @@ extracted view of these rows waits for the redrawn core, whose extraction does n
 schematic's one-device segments.
 
 The model's high-pass corner at every code at tt, ss_cold and fs_hot is recorded by ``make model-codes``
-in doc/records/model_codes.txt (model, with its parameters from the model bench on the core as
+in the record model_codes.txt (model, with its parameters from the model bench on the core as
 extracted), and its THD against input amplitude (10 to 100 mV peak at 10 Hz,
-code 0, tt) by ``make model-thd`` in doc/records/model_thd.txt. Both are drawn with the transistor
+code 0, tt) by ``make model-thd`` in the record model_thd.txt. Both are drawn with the transistor
 figures in the curves below. Model figures stand only where the model's equations hold, because it
 leaves out the OTA's own distortion, noise, switch charge injection and bias start-up.
 

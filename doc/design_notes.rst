@@ -449,7 +449,7 @@ BSIM4 puts gmin across every junction, in the direction of the leakage. At the c
 1e-15 S the 64-unit chain's 128 junctions added 0.1 to 0.15 pA, the size of the whole budget, so the
 op and settle_leak benches run at 1e-17 S. At ss_hot, 1e-18 S and 1e-19 S move the op figures by
 -0.13% and -0.14% (27.32 mV and 27.317 mV against 27.355 mV). ``make gmin`` repeats this for every
-figure of both benches into doc/records/gmin.txt.
+figure of both benches into the record gmin.txt.
 
 Long transients with KLU
 ------------------------

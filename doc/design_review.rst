@@ -6,17 +6,20 @@ and the plan alone, and the landed circuit was then reviewed with runs of its ow
 finding that held, with the case that fails, its severity, the fix and the test or run that covers it.
 Rows R1 to R8 come from the first review of the plan and S1 from the second. Rows P1 to P5 come from a
 review of the first pseudo-resistor's description. Rows L1 to L6 come from the review of the first
-transistor circuit, and rows D1 to D7 from a review of the changed drive (doc/pseudo_resistor.rst),
+transistor circuit, and rows D1 to D7 from a review of the changed drive (Pseudo-resistor),
 read from the specification, the plan and that description alone.
 
+Rows V1 to V15 come from a review of the signed-off amplifier with runs of its own, and rows W2 to W5
+from a review of the revised plan for the inputs' junction leakage, read from the specification and that
+plan alone. Row W1 of that review concerns the fully differential version, which is not built.
+
 Figures name the run that made them. Rows R1 to D7 keep the figures of the runs that closed them, on
-the first chain of 64 units a side; the present chain's figures are those of rows V1 onward, the tables
-at the end and the README. ``make test`` is the whole sign-off run, with the drawn core
+the first chain of 64 units a side, and the present chain's figures are those of rows V1 onward, the
+tables at the end and the README. ``make test`` is the whole sign-off run, with the drawn core
 simulated from its extraction in every bench. ``make pr-bench`` runs the pseudo-resistor block bench
-(``pr_block``) at tt, ss_cold and ff_hot, ``make gmin`` repeats the ac and settle benches at tt with gmin
-lowered to 1e-16 S, and ``make crossings`` runs the block benches and the ac bench at the seven corner
-crossings (doc/crossings.rst). Rows R1 to P5 were written against the first drive. Their covering runs
-below are those of the present circuit.
+(``pr_block``) at tt, ss_cold and ff_hot, ``make gmin`` repeats the leakage benches at lower gmin,
+``make settle-leak`` runs the leakage-difference settle case at ff_hot and fs_hot, and ``make
+crossings`` runs the block benches and the ac bench at the seven corner crossings.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +165,7 @@ Review of the first transistor circuit
        kit's fs corner holds the fastest PMOS, the diodes of the drive sat at 12 mV, out of saturation,
        and the gate rose only 22 mV above the chain.
      - Every PMOS of the pseudo-resistor has its well on vdd, and the drive is built from two matched
-       units (doc/pseudo_resistor.rst). The body effect keeps the diodes saturated at fs_hot.
+       units (Pseudo-resistor, section Drive). The body effect keeps the diodes saturated at fs_hot.
      - Every row at fs_hot (``make test``): code 0 at 0.61 Hz, code 15 at 137 Hz, noise 14.6 uVrms.
        ``pr_block`` gives 0.45 Hz at fs_hot with a tuning ratio of 227 (scratch run of the block bench).
    * - L2
@@ -172,7 +175,7 @@ Review of the first transistor circuit
      - The tail improved with a wider pair of small units. The code sink cannot reach 0.1 V at the
        slow cold corners with this drive, for the reason given in the design notes.
      - ``pr_block`` at sf_cold in the crossings record: 0.055 V on the tail and 0.021 V on the sink at
-       code 0 (doc/crossings.rst). THD at 30 mV is 0.070% at sf_cold. Open as pr_headroom.
+       code 0 (Corner crossings). THD at 30 mV is 0.070% at sf_cold. Open as pr_headroom.
    * - L3
      - medium
      - The thd and startup benches reached their operating point only through ngspice's transient
@@ -200,7 +203,7 @@ Review of the first transistor circuit
      - The crossings had not been run before the corners counted as closed.
      - ``make crossings`` runs each block's shortest bench and the ac bench at codes 0 and 15 at the
        seven crossings.
-     - The record in doc/crossings.rst, failures included. No row of the ac bench is missed at any
+     - The record in Corner crossings, failures included. No row of the ac bench is missed at any
        crossing.
 
 Review of the changed drive
@@ -270,14 +273,14 @@ the rows below carry its figures where no run was made.
      - The description's exponent had the wrong sign, its law a missing factor, and its m the wrong side
        of the average at low codes.
      - The description was corrected.
-     - doc/pseudo_resistor.rst, section Drive.
+     - Pseudo-resistor, section Drive.
 
 gmin sensitivity
 ----------------
 
 ``make gmin`` runs the op and settle_leak benches at ss_hot with gmin at their own 1e-17 S and at
 1e-18 and 1e-19 S, and the ac bench at tt with the configuration's gmin at 1e-15 and 1e-16 S, and writes
-every figure and its change to doc/records/gmin.txt. The settle decks set 1e-17 S themselves.
+every figure and its change to its record, gmin.txt. The settle decks set 1e-17 S themselves.
 
 Pseudo-resistor block bench
 ---------------------------

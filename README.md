@@ -51,7 +51,7 @@ with junction areas and estimated wire loads.
 | Supply current, code 15 (uA) | 8 or less | 3.05 | | | | |
 
 The midband gain is the largest value of the response, which lies between 3 and 60 Hz, about 0.25 dB
-above the 19.96 dB of 1 kHz (doc/design_notes.rst). With 24 mismatch samples, the code 0 corner reaches
+above the 19.96 dB of 1 kHz (Design notes). With 24 mismatch samples, the code 0 corner reaches
 0.37 Hz at tt and 0.75 Hz at fs_hot at the mean plus three sigma (limit 2 Hz), and the code 15 corner
 56.5 Hz at tt and 51.6 Hz at ss_hot at the mean minus three sigma (limit 10 Hz). A settling time of 0
 means that the output never left the 20 mV band after enable.
@@ -78,13 +78,13 @@ seq_hold_short (row seq_bench) and, in the core's configuration, caps_dummy_colu
 Of the stretch rows, THD for a 60 mV peak input at tt is 0.76% against a goal of 1%, and the power-down
 current is 3.4 nA at fs_hot against a goal of 20 nA. What is not met is listed in `signoff/pending`,
 which every CI run prints: four budgets of the plan for the pseudo-resistor, each with its best figure
-and the attempts recorded in doc/design_notes.rst. `make test` took 75 minutes on a clean clone on
+and the attempts recorded in the design notes. `make test` took 75 minutes on a clean clone on
 8 cores (`.ci/run`, ending in SIGNOFF PASS for both configurations), with a scratch simulation sharing
 two cores for its first half. The settle_window run at ss_cold and the five runs of the model bench
 under the planted DAC fault are the longest parts, and the run is over the 30 minutes that CI aims at.
 Longer sweeps are make targets whose results are recorded in the documents: the crossings
-(doc/crossings.rst), the settle run over 24 mismatch samples and the gmin check
-(doc/design_review.rst), and the model's code table and distortion (doc/records).
+(Corner crossings), the settle run over 24 mismatch samples and the gmin check
+(Design review), and the model's code table and distortion (the records).
 
 ## Ports
 
@@ -144,12 +144,12 @@ core and one row on its own block bench):
 Other targets are `make layout` (the core's GDS in build/layout), `make seq` (the sequencer's reset
 test and self-checking testbench in Icarus), `make flow` (the sequencer through the stock OpenROAD
 flow on sky130hd, into build/flow), `make model-codes` and `make model-thd` (the model's high-pass
-corner at every code at three corners and its THD against amplitude, into doc/records), `make plots`
+corner at every code at three corners and its THD against amplitude, into the records), `make plots`
 (the datasheet's curves, into doc/plots), `make pr-bench` (pseudo-resistor
 block bench at tt, ss_cold and ff_hot), `make settle-mismatch` (settle at code 0 over 24 mismatch
 samples at tt), `make gmin` (the code 0 corner and the settle time with gmin lowered from 1e-15 to
 1e-16 S) and `make crossings` (each block's shortest bench and the ac bench at the seven corner
-crossings, recorded in doc/crossings.rst).
+crossings, recorded in Corner crossings).
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 (with d_cosim),
 Icarus Verilog 13, Tcl 8.6, Magic, OpenROAD, Yosys, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`
