@@ -292,6 +292,23 @@ tolerances, KLU, or raised iteration limits. A 61-point DC sweep took 4.2 minute
 one operating point a code, and the slope at plus and minus 300 mV only at codes 0 and 15, with the
 codes between interpolated. Its pseudo-resistor deck takes about 95 s.
 
+With one device a segment, the same deck reaches each operating point without gmin stepping, and all 48
+points (16 codes at 0 and plus and minus 300 mV) take 30 s at tt (bench model, schematic). Every code now
+has its own large-signal law. The interpolation had been far off, because the slope ratio at 300 mV is
+not linear in the code: at ss_cold it is 1.41 at code 0, 0.66 at code 8 and 0.66 at code 15, where the
+line between the end codes gives 1.01 at code 8, and at tt the law turns from sinh to tanh between codes
+9 and 10.
+
+Model bench on a core extraction without named inner nets
+----------------------------------------------------------
+
+With the one-device segments in the schematic and the old pseudo-resistor tiles still drawn, the core's
+layout no longer matches its schematic, so the extraction carries no schematic net names and the model
+bench finds no C1 or C2 on xn (``signoff sim signoff/lufba.toml model --corner tt``). The model's rows
+were run on the schematic (``--schematic``) until the core is redrawn. The bench also reads the
+schematic core now, whose array sits one level down in lufba_network, so it expands the project's own
+subcircuits before it looks for the MIM units.
+
 Model step cost in Icarus
 -------------------------
 
@@ -458,13 +475,16 @@ The remaining gross current on each input is 75 fA at every hot corner (ff_hot 7
 75.2 fA) and 0.78 fA at tt, with v(xp) - v(vref) of 22.6 mV at ff_hot and 16.9 mV at fs_hot. At 85 C it
 is 309 fA and 103.8 mV at ss_hot, with 517 mV on the tail, so the 85 C ac rows keep their limits.
 A fifth of the gross current added into xn alone (the settle_leak bench) leaves the output 2.5 mV off
-vref 200 ms after enable at ss_hot, offset +0.3 V, and does not lengthen the settling.
+vref 200 ms after enable at ss_hot, offset +0.3 V, and does not lengthen the settling. ``make
+settle-leak`` runs the same case on the extracted core at ff_hot and fs_hot. It added 14.69 fA at both,
+and left the output -2.73 mV and -2.62 mV off vref with settling times of 0.086 ms and 0.085 ms, alike at
+offsets of +0.3 V and -0.3 V, since C1 holds the offset.
 
 BSIM4 puts gmin across every junction, in the direction of the leakage. At the configuration's
 1e-15 S the 64-unit chain's 128 junctions added 0.1 to 0.15 pA, the size of the whole budget, so the
 op and settle_leak benches run at 1e-17 S. At ss_hot, 1e-18 S and 1e-19 S move the op figures by
 -0.13% and -0.14% (27.32 mV and 27.317 mV against 27.355 mV). ``make gmin`` repeats this for every
-figure of both benches into doc/records/gmin.txt.
+figure of both benches into the record gmin.txt.
 
 Long transients with KLU
 ------------------------
@@ -474,6 +494,130 @@ bench at tt, code 0, offset +0.3 V, in 105 s against 153 s, with a settle time o
 final level of -0.1024 mV against -0.1027 mV, and at most 0.3 uV between the two waveforms. The
 transient benches (settle, settle_window, startup, supply, function) run with ``klu``. The noise bench
 does not, since KLU does not serve .noise.
+
+Core placement from the blocks' pins
+------------------------------------
+
+Every block's procedure returns its size and pin positions, and the core is placed and routed from
+them, so that a changed device size carries the blocks and wires that depend on it. As a check, the
+upper halves of the OTA's folding sinks (the l = 4 um row, 17 units with the dummy) were lengthened to
+5 um in the layout and the schematic together, and the change was then reverted, because the sinks'
+aspect ratio is a design choice. The OTA grew 17 um wider, its bias pins moved with its trunks, and
+both pseudo-resistors followed the pins, while the OTA and the switches stayed in place. ``make
+layout`` prints the origins.
+
+.. list-table:: Block origins in the core (um)
+   :header-rows: 1
+
+   * - Block
+     - Sinks at l = 4 um (as drawn)
+     - Sinks at l = 5 um
+   * - xota
+     - 264.000, -29.300
+     - 264.000, -29.300
+   * - xsw
+     - 265.400, 45.200
+     - 265.400, 45.200
+   * - xprref
+     - 167.820, -85.750
+     - 184.820, -85.750
+   * - xpr
+     - 356.430, -85.750
+     - 373.430, -85.750
+
+DRC and LVS of the changed core passed (``signoff run signoff/lufba_core.toml --only drc,lvs``), and
+the area grew from 75812 to 78885 um2. With the layout changed alone, LVS failed and named
+xsinkref_high1, xsinkm_high1 and xsinko_high1 as L=4 in the schematic and L=5 in the layout.
+
+Redrawn core, extracted
+-----------------------
+
+The redrawn core passes DRC, LVS and its own block row (``signoff run signoff/lufba_core.toml``, 20.215
+dB on core_ac). Its extraction with wiring capacitance was simulated inside lufba, with the bias block
+and the DAC from their schematics, and compared with the schematic of the same amplifier. The inputs'
+operating point at code 0 and gmin 1e-17 S is from ``signoff sim signoff/lufba.toml op --corner ss_hot
+-j 2``, with ``--schematic`` for the schematic, and from ``--corner tt,ff_hot,fs_hot`` for the other
+corners.
+
+.. list-table:: Operating point of the inputs at code 0 (op bench)
+   :header-rows: 1
+
+   * - Corner and view
+     - v(xp) - v(vref) (mV)
+     - v(xn) - v(vref) (mV)
+     - Gross current on each input (fA)
+     - Tail headroom (mV)
+   * - ss_hot, schematic
+     - 27.43
+     - 27.30
+     - 75.12
+     - 559.3
+   * - ss_hot, extracted
+     - 26.99
+     - 26.86
+     - 73.42
+     - 558.5
+   * - ff_hot, extracted
+     - 22.10
+     - 21.99
+     - 73.45
+     - 933.9
+   * - fs_hot, extracted
+     - 16.56
+     - 16.36
+     - 73.45
+     - 997.2
+   * - tt, extracted
+     - 0.27
+     - 0.18
+     - 0.76
+     - 678.2
+   * - ss_hot at 85 C, schematic
+     - 103.94
+     - 103.81
+     - 308.9
+     - 517.0
+   * - ss_hot at 85 C, extracted
+     - 102.53
+     - 102.40
+     - 301.9
+     - 517.2
+
+The 85 C lines are from the same commands with ``--at temp=85``. They lie outside the input
+common-mode row, which is judged at the locked corners up to 70 C, and the 85 C ac rows cover that
+temperature.
+
+The small-signal rows at tt are from ``signoff sim signoff/lufba.toml ac --corner tt -j 2``, with
+``--schematic`` for the schematic. The mismatch figures are the mean plus or minus three sigma of 24
+samples. The wiring capacitance lowers the low-pass corner by 13%, and every row keeps its limit.
+
+.. list-table:: ac bench at tt
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - Gain, code 0 / code 15 (dB)
+     - 20.152 / 20.175
+     - 20.202 / 20.233
+   * - High-pass corner, code 0 (Hz)
+     - 0.296
+     - 0.284
+   * - High-pass corner, code 15 (Hz)
+     - 135.8
+     - 130.7
+   * - Low-pass corner, code 0 / code 15 (kHz)
+     - 63.5 / 62.6
+     - 55.0 / 54.0
+   * - High-pass corner, code 0, mean plus three sigma (Hz)
+     - 0.487
+     - 0.445
+   * - High-pass corner, code 15, mean minus three sigma (Hz)
+     - 74.6
+     - 83.2
+   * - At 85 C: high-pass corner code 0, code 15 (Hz), low-pass corner code 15 (kHz)
+     - 0.364, 130.5, 54.0
+     - 0.348, 125.4, 46.6
 
 Reference sunk in power-down
 ----------------------------
@@ -503,7 +647,7 @@ to 0.4 s at 70 C, so the output's mean still moved during the measured cycles, a
 of a drifting mean was read low. The bench now runs with the switches open from the operating point,
 which is the settled state of the inputs, measures the last 4 of 20 cycles, and fails a run whose mean
 moves by more than a quarter percent of the tone over them. ``make thd-start`` runs both starts, and the
-new one with klu as well, at tt and ss_hot, and writes doc/records/thd_start.txt.
+new one with klu as well, at tt and ss_hot, and writes the record thd_start.txt.
 
 .. list-table:: THD of a 30 mV peak at 10 Hz, code 0 (``make thd-start``)
    :header-rows: 1
@@ -565,3 +709,11 @@ noise row judges.
 
 The extracted core has no net named xn or xp, so on it the bench finds no input network and fails, as
 the op bench does. The drawn core must label both inputs.
+
+Sequencer bench voided by the model's refusal
+---------------------------------------------
+
+The case that shows the model refusing a 3 us step echoed the simulator's output, whose fatal line
+sign-off takes for a failed run, so rows seq_bench and seq_reset had no value although the bench
+counted no failure (``signoff sim signoff/lufba.toml seq``). The bench now echoes that output only when
+the refusal is missing.

@@ -9,7 +9,8 @@ holds as the signal swings. Every PMOS of the pseudo-resistor sits in a well on 
 drive's thresholds and body effect cancelled and its devices saturated from the slow cold to the fast
 hot corners. A 4-bit current DAC programs the corner, which goes as about (code + 1) to the power 2.3.
 The amplifier powers down between acquisition windows, and a sequencer holds fast-settle switches for
-16 cycles of a 32.768 kHz clock after enable, so the output is on its baseline well inside 2 ms.
+16 cycles of a 32.768 kHz clock after enable. The output is on its baseline within about 0.1 ms, and
+the signal path is live 18 to 19 clock periods (549 to 580 us) after enable.
 
 ```
                   C1 10p                          C2 1p
@@ -52,7 +53,8 @@ with junction areas and estimated wire loads.
 The midband gain is the largest value of the response. At code 0 it lies at 3 to 9 Hz, 0.2 to 0.3 dB
 above the 19.96 dB of 1 kHz. At code 15 the rise follows the chain's higher conductance up to 1.3 to
 2.5 kHz, 0.25 to 0.64 dB above the gain at 10 kHz, the most at fs_hot (ac bench, schematic and
-extracted core, `signoff sim signoff/lufba.toml ac --at code=0,15`, doc/design_notes.rst). With 24 mismatch samples, the code 0 corner reaches
+extracted core, `signoff sim signoff/lufba.toml ac --at code=0,15`, Design notes). With 24 mismatch
+samples, the code 0 corner reaches
 0.37 Hz at tt and 0.75 Hz at fs_hot at the mean plus three sigma (limit 2 Hz), and the code 15 corner
 56.5 Hz at tt and 51.6 Hz at ss_hot at the mean minus three sigma (limit 10 Hz). A settling time of 0
 means that the output never left the 20 mV band after enable.
@@ -63,26 +65,29 @@ gain of 20.22 to 20.25 dB over the five corners on its block bench with bench bi
 extraction. That run ends in SIGNOFF PASS. Its notes name the OTA, PR and switches as not laid out,
 because they are drawn inside lufba_core and have no layout of their own.
 
-The real-number model agrees with the transistors on the high-pass corner at code 8 within 2.7 to
-3.4% over the five corners (row model_hp, limit 15%, bench model). The sequencer's self-checking
+The real-number model agrees with the transistors at code 8 over the five corners within 1.6 to 1.9%
+on the high-pass corner (row model_hp, limit 15%), 0.8 to 1.7% on the low-pass corner (row model_lp,
+limit 10%) and -0.09 to -0.13 dB on the mean passband gain (row model_gain, limit 0.2 dB), from
+`signoff sim signoff/lufba.toml model --schematic --samples 0` on the schematic core, since the drawn
+core does not yet have the one-device segments. The sequencer's self-checking
 testbench around the model counts no failed check, its reset test finds no unknown output (rows
 seq_bench and seq_reset, bench seq), and the sequencer routed by the stock OpenROAD flow on sky130hd
 has a worst setup slack of 1.41 ns, a worst hold slack of 0.16 ns and no routing, antenna or DRC
 violation at the slow and fast corners with a 5% derate (rows flow_setup, flow_hold and
 flow_violations, bench flow). Four planted faults are caught: pr_bias_swapped (row hp_code0),
-dac_bit3_halved (row hp_code_monotonic of the model bench), seq_hold_short (row seq_bench) and, in the
-core's configuration, caps_dummy_column (LVS).
+dac_bit3_halved (row idac_dnl of the DAC's code-table bench idac_codes, about 2 s a corner),
+seq_hold_short (row seq_bench) and, in the core's configuration, caps_dummy_column (LVS).
 
 Of the stretch rows, THD for a 60 mV peak input at tt is 0.76% against a goal of 1%, and the power-down
 current is 3.4 nA at fs_hot against a goal of 20 nA. What is not met is listed in `signoff/pending`,
 which every CI run prints: four budgets of the plan for the pseudo-resistor, each with its best figure
-and the attempts recorded in doc/design_notes.rst. `make test` took 75 minutes on a clean clone on
+and the attempts recorded in the design notes. `make test` took 75 minutes on a clean clone on
 8 cores (`.ci/run`, ending in SIGNOFF PASS for both configurations), with a scratch simulation sharing
 two cores for its first half. The settle_window run at ss_cold and the five runs of the model bench
 under the planted DAC fault are the longest parts, and the run is over the 30 minutes that CI aims at.
 Longer sweeps are make targets whose results are recorded in the documents: the crossings
-(doc/crossings.rst), the settle run over 24 mismatch samples and the gmin check
-(doc/design_review.rst), and the model's code table and distortion (doc/records).
+(Corner crossings), the settle run over 24 mismatch samples and the gmin check
+(Design review), and the model's code table and distortion (the records).
 
 ## Ports
 
@@ -105,7 +110,7 @@ Longer sweeps are make targets whose results are recorded in the documents: the 
 | spice/lufba_pr.spice | lufba_pr | eight segments, each with its averaging pair, two diodes and a code-current sink |
 | spice/lufba_idac.spice | lufba_idac | (code + 1) units of 10 nA on two matched outputs |
 | spice/lufba_bias.spice | lufba_bias | mirrors of the 1 uA reference, all cut in power-down |
-| spice/lufba_fsw.spice | lufba_fsw | S1, S2 and S3 transmission gates |
+| spice/lufba_fsw.spice | lufba_fsw | S1 and S2 as low-threshold PMOS, S3 as a transmission gate |
 | spice/lufba_core.spice | lufba_core | OTA and the feedback network with 44 MIM units of 0.5 pF |
 | spice/lufba.spice | lufba | core, DAC, bias and the input inverters |
 | rtl/lufba_seq.sv | lufba_seq | two-flop synchroniser, hold counter, pd and fs |
@@ -113,10 +118,13 @@ Longer sweeps are make targets whose results are recorded in the documents: the 
 
 The core (lufba_core) is drawn. layout/lufba_core.tcl places and wires the cells that layout/ota.tcl,
 layout/pr.tcl, layout/caps.tcl and layout/fsw.tcl draw from the kit's Magic device generators, and
-writes build/layout/lufba_core.gds (`make layout`). The OTA's input pair is a common-centroid row with
-dummies inside a guard ring, the 44 capacitor units form one common-centroid array inside a ring of 34
-dummies with every top plate on xn or xp, and PR and PR' are equal cells of eight identical segment
-tiles side by side. The core measures 414 by 170 um (0.070 mm2).
+writes build/layout/lufba_core.gds (`make layout`). Each block's procedure returns its size and pin
+positions, and the core is placed and routed from them. The OTA's input pair is a common-centroid row
+with dummies inside a guard ring, and its folding sinks share one centroid in both halves of the
+self-cascode. The 44 capacitor units form one common-centroid array inside a ring of 34 dummies with
+every top plate on xn or xp. PR and PR' are equal cells of eight identical segment tiles side by side,
+whose resistor devices form one diffusion strip. A met5 plate on vss covers the array, the input
+spines and both pseudo-resistors. The core measures 419 by 181 um (0.076 mm2).
 
 The testbenches are plain ngspice decks under benches/. The sequencer runs in d_cosim under Icarus, and
 its outputs reach the amplifier through sky130_fd_sc_hd__buf_2 cells in transistors. The measurements
@@ -139,12 +147,12 @@ core and one row on its own block bench):
 Other targets are `make layout` (the core's GDS in build/layout), `make seq` (the sequencer's reset
 test and self-checking testbench in Icarus), `make flow` (the sequencer through the stock OpenROAD
 flow on sky130hd, into build/flow), `make model-codes` and `make model-thd` (the model's high-pass
-corner at every code at three corners and its THD against amplitude, into doc/records), `make plots`
+corner at every code at three corners and its THD against amplitude, into the records), `make plots`
 (the datasheet's curves, into doc/plots), `make pr-bench` (pseudo-resistor
 block bench at tt, ss_cold and ff_hot), `make settle-mismatch` (settle at code 0 over 24 mismatch
 samples at tt), `make gmin` (the code 0 corner and the settle time with gmin lowered from 1e-15 to
 1e-16 S) and `make crossings` (each block's shortest bench and the ac bench at the seven corner
-crossings, recorded in doc/crossings.rst).
+crossings, recorded in Corner crossings).
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 (with d_cosim),
 Icarus Verilog 13, Tcl 8.6, Magic, OpenROAD, Yosys, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`
