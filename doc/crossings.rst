@@ -57,7 +57,7 @@ Whole amplifier
 
 Every crossing meets the rows that the ac bench carries. The gain is the largest value of the
 response, a few hertz above the high-pass corner at code 0 and in the kilohertz range at code 15
-(1.3 to 2.5 kHz at the five corners of the specification).
+(1.6 to 2.5 kHz at the five corners of the specification).
 
 .. list-table::
    :header-rows: 1

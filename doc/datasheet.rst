@@ -236,10 +236,10 @@ psrr, a small signal on vdd referred to the input.
 
 The midband gain is the largest value of the response. The gate capacitance of the pseudo-resistor's
 drive turns the chain into an RC line, which lifts the response above C1/C2 near the high-pass corner
-and up to a frequency that grows with the chain's conductance. At code 0 the peak lies at 3 to 9 Hz,
-0.2 to 0.3 dB above the gain at 1 kHz (19.96 dB). At code 15 it lies at 1.3 to 2.5 kHz, and the
-response falls from there by 0.25 to 0.64 dB to 10 kHz, the most at fs_hot (``signoff sim
-signoff/lufba.toml ac --at code=0,15``, schematic and extracted). Row gain_code15_mismatch_fs_hot holds that peak over 24 mismatch samples. A settling time of 0 means that the output never left the 20 mV band around
+and up to a frequency that grows with the chain's conductance. At code 0 the peak lies at 3.5 to 9 Hz,
+0.2 to 0.25 dB above the gain at 1 kHz (19.96 dB). At code 15 it lies at 1.6 to 2.5 kHz, and the
+response falls from there by 0.25 to 0.45 dB to 10 kHz (``signoff sim signoff/lufba.toml ac
+--at code=0,15``, schematic and extracted). Row gain_code15_mismatch_fs_hot holds that peak over 24 mismatch samples. A settling time of 0 means that the output never left the 20 mV band around
 its level 200 ms after enable. The noise is a .noise estimate of the running amplifier.
 
 Mismatch, 24 fixed-seed samples (``make test``, extracted):

@@ -146,9 +146,8 @@ same aspect ratio, while the lower diode and the resistor keep the 1/8 um unit. 
 The documents placed the peak between 3 and 60 Hz at every code. That holds at code 0 only. At code 15
 the chain is about four hundred times more conductive, the peak lies in the kilohertz range, and the
 gain row at code 15 reads it. The table gives the peak's frequency and height, and the fall from it to
-10 kHz (``signoff sim signoff/lufba.toml ac --corner CORNER --at code=0,15 --samples 0``, with
-``--schematic`` for the schematic, 20 points a decade). The drawn core still holds the chain of 64
-units a side, so its figures differ from the schematic's.
+10 kHz (``signoff sim signoff/lufba.toml ac --corner CORNER --at temp=TEMP --at code=0,15 --samples 0``,
+with ``--schematic`` for the schematic, 20 points a decade).
 
 .. list-table:: Peak of the response at code 15
    :header-rows: 1
@@ -158,25 +157,27 @@ units a side, so its figures differ from the schematic's.
      - Extracted core (kHz, dB, fall dB)
    * - tt
      - 2.0, 20.18, 0.26
-     - 1.41, 20.31, 0.51
+     - 1.78, 20.23, 0.39
    * - ss_cold
      - 2.0, 20.16, 0.25
-     - 1.26, 20.29, 0.47
+     - 1.58, 20.21, 0.37
    * - ss_hot
      - 1.78, 20.16, 0.31
-     - 1.26, 20.30, 0.54
+     - 1.58, 20.21, 0.44
    * - ff_hot
      - 2.24, 20.20, 0.29
-     - 1.58, 20.37, 0.60
+     - 2.0, 20.26, 0.45
    * - fs_hot
      - 2.51, 20.20, 0.28
-     - 2.0, 20.39, 0.64
+     - 2.24, 20.27, 0.45
 
-At code 0 the peak lies at 4.5 to 8.9 Hz on the schematic and at 2.8 to 7.1 Hz on the extracted core.
+At code 0 the peak lies at 4.5 to 8.9 Hz on the schematic and at 3.5 to 7.1 Hz on the extracted core.
 Over 24 mismatch samples at fs_hot, code 15, the gain's mean plus three sigma is 20.218 dB on the
-schematic (sigma 0.005 dB) and 20.495 dB on the extracted core (sigma 0.031 dB), against 20.5 dB (row
+schematic (sigma 0.005 dB) and 20.286 dB on the extracted core (sigma 0.006 dB), against 20.5 dB (row
 gain_code15_mismatch_fs_hot, ``signoff sim signoff/lufba.toml ac --corner fs_hot --at code=15
---samples 24``, with ``--at temp=70 --schematic`` for the schematic).
+--at temp=70 --samples 24``, with ``--schematic`` for the schematic). The core drawn before with 64
+units a side peaked at 1.26 to 2.0 kHz and reached 20.39 dB at fs_hot, 20.495 dB at the mean plus
+three sigma.
 
 Operating point of thd and startup only by the transient fallback
 -----------------------------------------------------------------
@@ -633,9 +634,9 @@ The switch is now one regular PMOS of 8/1 um with its gate on pd. It passes ibia
 because the cascode line sits near 1 V, and it leaks under 1 fA when off. Every bench drives ibias
 from a PMOS mirror on vdd, the form that a chip's reference takes, whose output rises to its supply
 and stops when the pin opens. The mirror's output branch has its own supply and is added to the
-powerdown figure. At code 15 the power-down current is 3.38 nA at fs_hot, 2.14 nA at ff_hot and
-0.137 nA at ss_hot, and the reference branch is 0.91 fA of it at fs_hot (supply bench, extracted
-core, bias on its schematic). Running, the mirror delivers 0.993 uA at ss_cold with 436 mV of drain
+powerdown figure. At code 15 the power-down current is 3.38 nA at fs_hot, 2.13 nA at ff_hot and
+0.134 nA at ss_hot, and the reference branch is 0.90 fA of it at fs_hot (``signoff sim
+signoff/lufba.toml supply --corner ss_hot,ff_hot,fs_hot``, extracted core, bias on its schematic). Running, the mirror delivers 0.993 uA at ss_cold with 436 mV of drain
 headroom, and 0.999 uA at tt (row reference_compliance).
 
 THD measured while the inputs still drifted
@@ -657,13 +658,13 @@ new one with klu as well, at tt and ss_hot, and writes the record thd_start.txt.
      - Earlier start (%)
      - Drift of the earlier start (mV)
    * - Extracted, tt
-     - 0.0690
-     - 0.0549
-     - -0.99
+     - 0.0521
+     - 0.0780
+     - -1.53
    * - Extracted, ss_hot
-     - 0.360
-     - 0.184
-     - 3.58
+     - 0.0427
+     - 0.0581
+     - -1.35
    * - Schematic, tt
      - 0.0602
      - 0.0805
@@ -673,14 +674,15 @@ new one with klu as well, at tt and ss_hot, and writes the record thd_start.txt.
      - 0.0600
      - -1.23
 
-On the drawn core, which still holds the chain of 64 units a side, the earlier start read half the
-settled figure at ss_hot. The schematic's chain of one device a segment keeps the inputs within 30 mV of
-vref, and there the earlier start reads high by a fifth to a third instead, from the mean still moving. The
-thd row uses the settled start in both views.
+Before the core was redrawn, its chain of 64 units a side gave 0.184% from the earlier start against
+0.360% from the settled start at ss_hot, with 3.58 mV of drift (``make thd-start``, extracted). The
+chain of one device a segment keeps the inputs within 30 mV of vref, and both starts now read under
+0.1%, the earlier one higher by a fifth to a half, from the mean still moving.
 
 With klu the settled start gives the same THD within 0.0001 percentage points in both views and at both
 corners. On the schematic at tt the two solvers start from operating points 1.4 mV apart at the output,
-and the difference decays to 20 uV by the measured cycles. Elsewhere the two outputs agree within 3 uV.
+and the difference decays to 20 uV by the measured cycles. Elsewhere the two outputs agree within
+1.4 uV.
 
 Shot noise of the inputs' junction current
 ------------------------------------------
@@ -691,24 +693,32 @@ network, lumped at the input as a bound, with I from the operating point of the 
 input noise from 1 Hz to 10 kHz without the sources (vn_device_uvrms) and with them (vn_uvrms), which the
 noise row judges.
 
-.. list-table:: Input noise from 1 Hz to 10 kHz, code 0, schematic (``signoff sim signoff/lufba.toml noise --corner tt,ss_hot --schematic``)
+.. list-table:: Input noise from 1 Hz to 10 kHz, code 0 (``signoff sim signoff/lufba.toml noise --corner tt,ss_hot``, with ``--schematic`` for the schematic)
    :header-rows: 1
 
-   * - Corner
+   * - View and corner
      - Gross current on xn and xp (fA)
      - Without 2qI (uVrms)
      - With 2qI (uVrms)
-   * - tt
+   * - Extracted, tt
+     - 0.76
+     - 12.352
+     - 12.357
+   * - Extracted, ss_hot
+     - 73.4
+     - 13.342
+     - 13.667
+   * - Schematic, tt
      - 0.78
      - 11.522
      - 11.527
-   * - ss_hot
+   * - Schematic, ss_hot
      - 75.1
      - 12.530
      - 12.912
 
-The extracted core has no net named xn or xp, so on it the bench finds no input network and fails, as
-the op bench does. The drawn core must label both inputs.
+The sources add in quadrature about 3 uVrms at ss_hot, as 2qI of 75 fA at each input predicts, and
+nothing that shows at tt.
 
 Sequencer bench voided by the model's refusal
 ---------------------------------------------

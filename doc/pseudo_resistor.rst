@@ -79,7 +79,7 @@ The averaging pair and the upper diode use the small unit because the pair's gat
 loads the chain. With the well on vdd that capacitance goes to AC ground, and with the large unit it
 gave a 0.7 dB rise of the gain between 1 and 30 Hz. The small unit keeps the rise to about 0.25 dB at
 code 0. The rise sits where the chain's impedance meets that of its gate capacitance, so at code 15
-it peaks at 1.3 to 2.5 kHz.
+it peaks at 1.6 to 2.5 kHz.
 
 Biasing
 -------

@@ -50,10 +50,9 @@ with junction areas and estimated wire loads.
 | Bias start-up (us) | 250 or less | 95.3 | 103.6 | 97.7 | 84.3 | 84.7 |
 | Supply current, code 15 (uA) | 8 or less | 3.05 | | | | |
 
-The midband gain is the largest value of the response. At code 0 it lies at 3 to 9 Hz, 0.2 to 0.3 dB
-above the 19.96 dB of 1 kHz. At code 15 the rise follows the chain's higher conductance up to 1.3 to
-2.5 kHz, 0.25 to 0.64 dB above the gain at 10 kHz, the most at fs_hot (ac bench, schematic and
-extracted core, `signoff sim signoff/lufba.toml ac --at code=0,15`, Design notes). With 24 mismatch
+The midband gain is the largest value of the response. At code 0 it lies at 3.5 to 9 Hz, 0.2 to
+0.25 dB above the 19.96 dB of 1 kHz. At code 15 the rise follows the chain's higher conductance up to
+1.6 to 2.5 kHz, 0.25 to 0.45 dB above the gain at 10 kHz (ac bench, schematic and extracted core, `signoff sim signoff/lufba.toml ac --at code=0,15`, Design notes). With 24 mismatch
 samples, the code 0 corner reaches
 0.37 Hz at tt and 0.75 Hz at fs_hot at the mean plus three sigma (limit 2 Hz), and the code 15 corner
 56.5 Hz at tt and 51.6 Hz at ss_hot at the mean minus three sigma (limit 10 Hz). A settling time of 0
