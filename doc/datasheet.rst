@@ -130,8 +130,9 @@ Electrical characteristics
 
 Minimum, typical (tt) and maximum over the five sign-off corners: tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C), ff_hot (ff, 1.98 V, 70 C) and fs_hot (fs, 1.98 V, 70 C).
-All rows are from ``make test``, extracted. The supply rejection rows are to be filled from its bench
-psrr, a small signal on vdd referred to the input.
+All rows are from ``make test``, extracted. The supply rejection rows are from ``signoff sim
+signoff/lufba.toml psrr --corner CORNER``, extracted, over codes 0 and 15 (the lower of the two at tt),
+a small signal on vdd and on the reference's mirror referred to the input, with vref held.
 
 .. list-table::
    :header-rows: 1
@@ -222,15 +223,15 @@ psrr, a small signal on vdd referred to the input.
      - uA
      - 8 or less
    * - Supply rejection, input-referred, 50 Hz
-     - to be filled from bench psrr
-     - to be filled from bench psrr
-     - to be filled from bench psrr
+     - 62.4
+     - 67.1
+     - 67.4
      - dB
      - 60 or more
    * - Supply rejection, input-referred, 1 kHz
-     - to be filled from bench psrr
-     - to be filled from bench psrr
-     - to be filled from bench psrr
+     - 62.4
+     - 67.1
+     - 67.4
      - dB
      - 60 or more
 
