@@ -679,13 +679,14 @@ return to vref, so the reference buffer sees the charge of C1' and of the load a
 power-down edge.
 
 The amplifier needs exactly 1 uA into ibias, from a reference that stays on or starts with the
-amplifier. Its supply current of 3.05 uA at tt and code 15 (``make test``, extracted) excludes that reference. Every bench
-drives ibias from a PMOS mirror on vdd (w = 10 um, l = 10 um, low-threshold), and running, the pin
-leaves that mirror at least 436 mV of drain headroom (ss_cold) against its 794 mV of gate drive, so
-it delivers 0.993 to 1.006 uA at the five corners (row reference_compliance). In power-down the bias
-block opens the pin, the source's output rises to its supply and stops, and the power-down current
-counts what it still delivers (under 1 fA). A reference that cannot saturate, such as an ideal
-current source, must be stopped upstream in power-down instead.
+amplifier. Its supply current of 3.05 uA at tt and code 15 (``make test``, extracted) excludes that
+reference. Every bench drives ibias from a PMOS mirror on vdd (w = 10 um, l = 10 um, low-threshold).
+The pin sits at 1.10 to 1.18 V while running, which leaves that mirror at least 436 mV across its
+output (ss_cold), so it delivers 0.993 to 1.006 uA at the five corners (row reference_compliance,
+``signoff sim signoff/lufba.toml supply``). In power-down the bias block opens the pin, the source's
+output rises to its supply and stops, and the power-down current counts what it still delivers
+(under 1 fA). A reference that keeps flowing when the pin opens, as an ideal current source does,
+must be stopped upstream in power-down instead.
 
 The load on vout is a 2 pF sampler. With it the low-pass corner is at least 49.0 kHz at every code of
 the code table (``make plots``, extracted), and a larger load lowers it.
