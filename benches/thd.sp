@@ -11,7 +11,8 @@ Rpd pdsource pd 1k
 Vfs fssource 0 0
 Rfs fssource fs 1k
 
-.option reltol=1e-4 abstol=1e-15
+* klu gives the default solver's thd within 0.0001 points at tt and ss_hot, in both views (make thd-start)
+.option reltol=1e-4 abstol=1e-15 klu
 
 .control
 set num_threads=1

@@ -493,7 +493,8 @@ Long transients with KLU
 The 200 ms settle runs were the longest of CI. KLU in place of the default sparse solver ran the settle
 bench at tt, code 0, offset +0.3 V, in 105 s against 153 s, with a settle time of 0 ms in both, a
 final level of -0.1024 mV against -0.1027 mV, and at most 0.3 uV between the two waveforms. The
-transient benches (settle, settle_window, startup, supply, function) run with ``klu``. The noise bench
+transient benches (settle, settle_window, startup, supply, function, thd) run with ``klu``. For thd,
+``make thd-start`` gives the same THD within 0.0001 percentage points with either solver. The noise bench
 does not, since KLU does not serve .noise.
 
 Core placement from the blocks' pins
