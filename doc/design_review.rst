@@ -275,6 +275,179 @@ the rows below carry its figures where no run was made.
      - The description was corrected.
      - Pseudo-resistor, section Drive.
 
+Review of the signed-off amplifier
+----------------------------------
+
+The review ran operating-point probes, the ac bench at 80 and 85 C, a supply-rejection probe, the thd
+bench from a settled start and a settle run with added current, on the schematic unless it says so.
+The covering runs below are on the chain of one device a segment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - Junction leakage set the inputs' operating point. At code 0, v(xp) - v(vref) was 39 mV at tt,
+       421 mV at ss_hot and 327 mV at fs_hot, and the OTA's tail kept 180 mV at ss_hot. At 85 C it was
+       655 mV at ss, the code 0 corner reached 1.28 Hz at ss and 1.78 Hz at ff, and the low-pass corner
+       fell to 21 kHz.
+     - One 0.42/20 um resistor device a segment, the eight forming one diffusion strip, and the input
+       switches S1 and S2 as PMOS alone (the design notes, section "Inputs pulled off the reference by
+       junction leakage").
+     - Row input_common_mode at every corner, at most 50 mV: 26.99 mV at ss_hot, 22.10 mV at ff_hot and
+       16.56 mV at fs_hot with 0.56 V or more on the tail (op, extracted). Rows gain_85c, lp_corner_85c,
+       hp_code0_85c and hp_code15_85c at ss_hot, ff_hot and fs_hot: code 0 at 0.30 to 0.83 Hz and the
+       low-pass corner at 52 kHz or more (ac at 85 C, schematic, and ``make test``).
+   * - V2
+     - high
+     - 0.1 pA more into xn moved vout by 14.4 mV between 3 and 201 ms at ss_hot, since the kit's
+       mismatch varies thresholds only and no sample bounds a leakage difference.
+     - As V1, and a settle case with a fifth of one chain's gross junction current added into xn.
+     - Rows settle_leak and settle_leak_final at ss_hot: 15.0 fA added, -2.48 mV against vref, no
+       settling time (settle_leak, schematic, and ``make test``). ``make settle-leak``, extracted: 14.69 fA
+       added, -2.73 mV at ff_hot and -2.62 mV at fs_hot, settled in 0.086 ms and 0.085 ms.
+   * - V3
+     - medium
+     - The thd bench measured while the inputs still drifted after the switches opened at 1 ms, and
+       reported 0.184% against 0.449% from a settled start at ss_hot.
+     - The bench starts from a settled running state.
+     - Row thd. ``make thd-start``: 0.052% from the settled start against 0.078% from the earlier start at
+       tt, and 0.043% against 0.058% at ss_hot (extracted), the output's mean moving 0.1 mV over the
+       measured cycles; with klu the same within 0.0001 percentage points.
+   * - V4
+     - medium
+     - .noise leaves out the shot noise of the junction current, which ngspice's BSIM4 junctions do not
+       make.
+     - A noise-only source of 2qI at each input, with I the gross junction current on that input's
+       network from the operating point of the same run.
+     - Row noise. With the sources, 12.36 uVrms at tt and 13.67 uVrms at ss_hot against 12.35 and 13.34
+       without them (noise, extracted), from 0.76 fA and 73 fA a side.
+   * - V5
+     - medium
+     - The gain row reads the top of the chain's distributed RC rise, 20.39 dB at 2 kHz at fs_hot, code
+       15, with no mismatch, and the documents placed the code 15 peak at 3 to 60 Hz.
+     - A gain row over 24 mismatch samples at fs_hot, code 15, and the peak placed at 1.3 to 2 kHz in
+       the README and the datasheet.
+     - Row gain_code15_mismatch_fs_hot (``make test``).
+   * - V6
+     - medium
+     - In power-down the 1 uA reference still flowed into vss through the bias block's reference gate,
+       and the powerdown figure read vdd alone.
+     - The reference switch is one PMOS of 8/1 um on pd, every bench drives ibias from a PMOS mirror
+       on vdd, and the mirror's output branch counts in the powerdown figure.
+     - Row powerdown with the reference branch: 3.38 nA at fs_hot, of which 0.91 fA is the reference
+       (supply, extracted). Row reference_compliance: 0.993 uA at ss_cold with 436 mV of drain headroom.
+   * - V7
+     - medium
+     - The OTA's folding sinks were not common-centroid, with centroids 7.0 um apart in the l = 4 row
+       and 15.3 um in the l = 20 rows.
+     - A centre dummy in the l = 4 row and a four-by-four pattern in the l = 20 rows.
+     - ``make layout`` prints a centroid offset of 0.000 um for both, LVS in ``signoff run
+       signoff/lufba_core.toml`` passes, and the datasheet shows the core.
+   * - V8
+     - medium
+     - Nothing covered the inputs from above, so chip-level met5 over the array would couple into xn
+       and xp.
+     - A met5 plate on vss over the capacitor array, the input spines and both pseudo-resistors.
+     - The extracted core, with the plate, in every bench of ``make test`` and in ``signoff run
+       signoff/lufba_core.toml``.
+   * - V9
+     - medium
+     - One OTA length changed from 4 to 4.5 um shorted pd to ib_tail, since the core's wiring did not
+       follow its blocks.
+     - Every block's procedure returns its size and pin positions, and the core is placed and routed
+       from them.
+     - The upper folding sinks lengthened to 5 um in layout and schematic: DRC and LVS passed and both
+       pseudo-resistors moved 17 um with the OTA's pins; with the layout changed alone LVS named the
+       three changed devices (the design notes, section "Core placement from the blocks' pins").
+   * - V10
+     - medium
+     - The model was judged on its high-pass corner alone, so a low-pass pole ten times too slow passed,
+       and codes 1 to 14 of its large-signal law were interpolated.
+     - Rows on the model's low-pass corner and passband gain, and the law fitted at each of the 16
+       codes from block runs. The datasheet says what is still interpolated.
+     - Rows model_lp and model_gain at every corner (model, ``make test``). In a scratch copy, gm
+       divided by 10 gave about 90% on model_lp, and C1 4% high gave 0.35 dB on model_gain.
+   * - V11
+     - medium
+     - The self-checking bench set the sequencer's hold count itself, so a default of 8 passed.
+     - The bench instantiates lufba_seq with its own default.
+     - Row seq_bench; the planted fault seq_hold_short fails it.
+   * - V12
+     - medium
+     - The model mapped an unknown code to code 0 and an unknown pd or fs to power-down, silently, and
+       took any STEP.
+     - The output goes unknown with a warning on an unknown code, pd or fs, and a STEP longer than
+       tau_l is refused.
+     - Cases in the sequencer's bench (row seq_bench).
+   * - V13
+     - low
+     - The datasheet put pd one to two clock periods after en and the baseline at 0.11 ms, while fs
+       holds vout at vref until about 0.57 ms.
+     - The enable table from the RTL and the settle runs, with the time the signal path is live, and the
+       view of every figure named.
+     - The datasheet's enable table: pd falls 61 to 92 us after en and the signal path is live 549 to
+       580 us after en (RTL), the output back within 20 mV by 0.099 ms (settle, schematic).
+   * - V14
+     - low
+     - The planted DAC fault reran the model bench at every corner, one of the longest parts of CI.
+     - The fault is aimed at a code-table bench of the DAC alone and its own row.
+     - Row idac_dnl (idac_codes): 5.09 LSB under the fault, in about 2 s.
+   * - V15
+     - low
+     - Both settle checks compared the output with its own level at 200 ms, so an output held at a rail
+       counted as settled.
+     - The settle benches print the final level against vref.
+     - Rows settle_final, settle_window_final and settle_leak_final, within 50 mV of vref
+       (``make test``).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W2
+     - high
+     - The leakage budgets tracked the net current, while noise and imbalance follow the gross, and a
+       source that cancels the net current adds its own shot noise.
+     - A budget on the gross junction current at each input, 0.16 pA at the hottest corner, and the
+       noise source and the settle case built from it. No cancelling source is used.
+     - Rows junction_xn and junction_xp at every corner: 73.4 fA at the hot corners (op, extracted).
+       Rows noise and settle_leak (V4, V2).
+   * - W3
+     - medium
+     - gmin of 1e-15 S sits across every BSIM4 junction and adds current of the size of the budget.
+     - The op, settle_leak, settle and settle_window benches run at 1e-17 S.
+     - ``make gmin`` (its record gmin.txt): at 1e-18 and 1e-19 S the op and settle_leak figures move by
+       0.17% at most.
+   * - W4
+     - high
+     - Resistor devices at zero body bias beside a drive on vdd would carry hundreds of times the
+       current that the drive sets.
+     - Resistor devices and drive share the n-well on vdd, and the leakage is cut at the diffusion.
+     - Rows hp_code0, hp_code15 and their mismatch rows (``make test``); the spread and the large-signal
+       ratio stay open in the pending list with their figures.
+   * - W5
+     - medium
+     - CI had used its 40 minutes before the new cases.
+     - KLU for the transient benches, the leakage-difference settle case at ss_hot alone in CI and at
+       the other hot corners in ``make settle-leak``, and the planted DAC fault on a short bench.
+     - The clean-clone time in the README.
+
+
 gmin sensitivity
 ----------------
 
