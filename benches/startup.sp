@@ -27,7 +27,9 @@ Rfs fssource fs 1k
 Vfsb fsbsource 0 0
 Rfsb fsbsource fsb 1k
 
-.option reltol=1e-4 abstol=1e-15 method=gear klu
+* no klu: with gear it took steps of picoseconds from the start at ss_cold on the extracted core, while the
+* default solver runs the bench in half a minute
+.option reltol=1e-4 abstol=1e-15 method=gear
 
 .control
 set num_threads=1
