@@ -27,7 +27,7 @@ Rfs fssource fs 1k
 Vfsb fsbsource 0 0
 Rfsb fsbsource fsb 1k
 
-* no klu: with gear it took steps of picoseconds from the start at ss_cold on the extracted core, while the
+* no klu: with gear it advanced only a few microseconds in minutes at ss_cold on the extracted core, while the
 * default solver runs the bench in half a minute
 .option reltol=1e-4 abstol=1e-15 method=gear
 

@@ -130,9 +130,9 @@ Electrical characteristics
 
 Minimum, typical (tt) and maximum over the five sign-off corners: tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C), ff_hot (ff, 1.98 V, 70 C) and fs_hot (fs, 1.98 V, 70 C).
-All rows are from ``make test``, extracted. The supply rejection rows are from ``signoff sim
-signoff/lufba.toml psrr --corner CORNER``, extracted, over codes 0 and 15 (the lower of the two at tt),
-a small signal on vdd and on the reference's mirror referred to the input, with vref held.
+All rows are from ``make test`` on a clean clone at the commit that the README names, extracted. The
+supply rejection rows are the lower of codes 0 and 15 at each corner, a small signal on vdd and on the
+reference's mirror referred to the input, with vref held (bench psrr).
 
 .. list-table::
    :header-rows: 1
@@ -145,51 +145,51 @@ a small signal on vdd and on the reference's mirror referred to the input, with 
      - Unit
      - Limit
    * - Midband gain, code 0
-     - 20.22
-     - 20.25
-     - 20.25
+     - 20.18
+     - 20.20
+     - 20.21
      - dB
      - 19.5 to 20.5
    * - Midband gain, code 15
-     - 20.29
-     - 20.31
-     - 20.39
+     - 20.21
+     - 20.23
+     - 20.27
      - dB
      - 19.5 to 20.5
    * - Gain of a 5 mV 200 Hz tone after enable, 300 mV offset
      - 19.94
-     - 19.96
+     - 19.95
      - 19.96
      - dB
      - 19.5 to 20.5
    * - Low-pass corner, code 0
-     - 51.5
-     - 57.6
-     - 59.5
+     - 48.3
+     - 55.0
+     - 56.8
      - kHz
      - 10 or more
    * - High-pass corner, code 0
-     - 0.22
-     - 0.26
-     - 0.61
+     - 0.24
+     - 0.28
+     - 0.52
      - Hz
      - 2 or less
    * - High-pass corner, code 15
-     - 90.8
-     - 107.5
-     - 137.0
+     - 106.5
+     - 130.7
+     - 165.6
      - Hz
      - 10 or more
    * - THD, 30 mV peak at 10 Hz, code 0
-     - 0.055
-     - 0.055
+     - 0.041
+     - 0.052
      - 0.20
      - %
      - 1 or less
    * - Input noise, 1 Hz to 10 kHz, code 0 (.noise)
-     - 11.2
-     - 11.9
-     - 14.6
+     - 11.6
+     - 12.4
+     - 14.8
      - uVrms
      - 20 or less
    * - Settling after enable, codes 0 and 15, offsets of +/-300 mV
@@ -201,37 +201,37 @@ a small signal on vdd and on the reference's mirror referred to the input, with 
    * - Settling after a window that ended at a 300 mV output peak
      - 0
      - 0
-     - 0.093
+     - 0.094
      - ms
      - 2 or less
    * - Phase margin
-     - 88.6
      - 88.7
-     - 88.9
+     - 88.8
+     - 89.0
      - degrees
      - 60 or more
    * - Bias start-up from power-down
-     - 84.3
-     - 95.3
-     - 103.6
+     - 83.8
+     - 95.2
+     - 104.1
      - us
      - 250 or less
    * - Supply current, code 15, ibias excluded (tt only)
      -
-     - 3.05
+     - 2.97
      -
      - uA
      - 8 or less
    * - Supply rejection, input-referred, 50 Hz
      - 62.4
      - 67.1
-     - 67.4
+     - 67.1
      - dB
      - 60 or more
    * - Supply rejection, input-referred, 1 kHz
      - 62.4
      - 67.1
-     - 67.4
+     - 67.1
      - dB
      - 60 or more
 
@@ -256,28 +256,33 @@ Mismatch, 24 fixed-seed samples (``make test``, extracted):
      - Limit
    * - High-pass corner, code 0, mean plus 3 sigma
      - tt
-     - 0.37
+     - 0.44
      - Hz
      - 2 or less
    * - High-pass corner, code 0, mean plus 3 sigma
      - fs_hot
-     - 0.75
+     - 0.76
      - Hz
      - 2 or less
    * - High-pass corner, code 15, mean minus 3 sigma
      - tt
-     - 56.5
+     - 83.2
      - Hz
      - 10 or more
    * - High-pass corner, code 15, mean minus 3 sigma
      - ss_hot
-     - 51.6
+     - 70.7
      - Hz
      - 10 or more
+   * - Midband gain, code 15, mean minus and plus 3 sigma
+     - fs_hot
+     - 20.25 to 20.29
+     - dB
+     - 19.5 to 20.5
 
-The high-pass corner's sigma is 13.7% at code 0 and 15.5% at code 15 at tt. The pair current of each
-segment is the difference of a fixed tail and the code sink, so their mismatch is amplified at high
-codes.
+The high-pass corner's sigma over the same samples is 17.2% at code 0 and 13.1% at code 15 at tt,
+13.8% at code 0 at fs_hot and 12.1% at code 15 at ss_hot. The pair current of each segment is the
+difference of a fixed tail and the code sink, so their mismatch is amplified at high codes.
 
 Temperature margin
 ~~~~~~~~~~~~~~~~~~
@@ -297,32 +302,33 @@ junction leakage on the amplifier's inputs grows with temperature.
      - Unit
      - Limit
    * - Midband gain, codes 0 and 15
-     - to be filled from ac at 85 C
-     - to be filled from ac at 85 C
-     - to be filled from ac at 85 C
+     - 20.18 to 20.21
+     - 20.21 to 20.27
+     - 20.20 to 20.27
      - dB
      - 19.5 to 20.5
    * - Low-pass corner, codes 0 and 15
-     - to be filled from ac at 85 C
-     - to be filled from ac at 85 C
-     - to be filled from ac at 85 C
+     - 45.5 to 46.8
+     - 47.4 to 49.1
+     - 46.7 to 48.5
      - kHz
      - 10 or more
    * - High-pass corner, code 0
-     - to be filled from ac at 85 C
-     - to be filled from ac at 85 C
-     - to be filled from ac at 85 C
+     - 0.28
+     - 0.48
+     - 0.79
      - Hz
      - 2 or less
    * - High-pass corner, code 15
-     - to be filled from ac at 85 C
-     - to be filled from ac at 85 C
-     - to be filled from ac at 85 C
+     - 106.0
+     - 155.2
+     - 190.8
      - Hz
      - 10 or more
 
-Stretch figures (``make test``, extracted): THD for a 60 mV peak input at 10 Hz at tt is 0.76%
-(goal 1%), and the power-down current is at most 3.4 nA at fs_hot (goal 20 nA at 70 C).
+Stretch figures (``make test``, extracted): THD for a 60 mV peak input at 10 Hz at tt is 0.67%
+(goal 1%), and the power-down current, with the reference's mirror branch counted, is at most 3.38 nA
+at fs_hot (goal 20 nA at 70 C).
 
 High-pass code
 --------------
@@ -533,8 +539,8 @@ compares the model's high-pass corner, low-pass corner and passband gain with it
 model_lp and model_gain). The model's figures come from the amplitude of a 1 mV sine at each frequency of
 the transistors' ac grid. The passband gain error is the model less the transistors in dB, averaged over
 the grid from three times the high-pass to a third of the low-pass corner, and the table also gives the
-largest single point of that difference. Figures from ``signoff sim signoff/lufba.toml model --schematic
---samples 0``, with the core from its schematic for both the transistors and the model's capacitances:
+largest single point of that difference. Figures from ``make test`` (bench model), with the core from its
+extraction for both the transistors and the model's capacitances:
 
 .. list-table::
    :header-rows: 1
@@ -546,47 +552,49 @@ largest single point of that difference. Figures from ``signoff sim signoff/lufb
      - Error (%)
      - Gain error, mean and largest (dB)
    * - tt
-     - 44.94 and 45.75
-     - 1.78
-     - 62.57 and 63.18
-     - 0.96
-     - -0.10 and 0.20
+     - 42.96 and 43.95
+     - 2.25
+     - 57.89 and 54.55
+     - 6.12
+     - -0.12 and -0.23
    * - ss_cold
-     - 40.00 and 40.67
-     - 1.64
-     - 63.85 and 64.94
-     - 1.68
-     - -0.09 and 0.19
+     - 38.43 and 38.98
+     - 1.41
+     - 59.47 and 56.50
+     - 5.26
+     - -0.11 and -0.21
    * - ss_hot
-     - 36.31 and 36.90
-     - 1.59
-     - 54.35 and 54.77
-     - 0.78
-     - -0.09 and 0.18
+     - 34.84 and 35.48
+     - 1.80
+     - 50.71 and 47.76
+     - 6.18
+     - -0.11 and -0.21
    * - ff_hot
-     - 52.28 and 53.31
-     - 1.92
-     - 58.72 and 58.23
-     - 0.84
-     - -0.13 and 0.22
+     - 49.56 and 51.17
+     - 3.15
+     - 53.92 and 50.00
+     - 7.85
+     - -0.16 and -0.26
    * - fs_hot
-     - 59.63 and 60.80
-     - 1.93
-     - 58.03 and 57.14
-     - 1.55
-     - -0.13 and 0.22
+     - 56.49 and 58.44
+     - 3.33
+     - 53.26 and 48.99
+     - 8.71
+     - -0.15 and -0.26
 
 The limits are 15% for the high-pass corner, 10% for the low-pass corner and plus or minus 0.2 dB for the
-mean gain error. The model's peak gain is 19.98 to 19.99 dB against 20.15 to 20.18 dB on the transistors,
-because a first-order model cannot follow the transistors' rise near the high-pass corner. The
-extracted view of these rows waits for the redrawn core, whose extraction does not yet match the
-schematic's one-device segments.
+mean gain error. The model's peak gain is 19.98 to 19.99 dB against 20.19 to 20.24 dB on the transistors,
+because a first-order model cannot follow the transistors' rise near the high-pass corner. The model's
+low-pass corner lies 5 to 9% above the extracted transistors', against 1 to 2% on the schematic, so the
+extraction's wiring lowers the transistors' corner more than the model's.
 
 The model's high-pass corner at every code at tt, ss_cold and fs_hot is recorded by ``make model-codes``
 in the record model_codes.txt (model, with its parameters from the model bench on the core as
 extracted), and its THD against input amplitude (10 to 100 mV peak at 10 Hz,
 code 0, tt) by ``make model-thd`` in the record model_thd.txt. Both are drawn with the transistor
-figures in the curves below. Model figures stand only where the model's equations hold, because it
+figures in the curves below. Both records were made at commit 9d88ee9, on the first chain of 64 units a
+side and the model's earlier law, and have not been rerun for the present chain, because the code
+record takes about 1,600 sine runs of the model in Icarus at about 30 s each. Model figures stand only where the model's equations hold, because it
 leaves out the OTA's own distortion, noise, switch charge injection and bias start-up.
 
 Sequencer
@@ -679,7 +687,7 @@ return to vref, so the reference buffer sees the charge of C1' and of the load a
 power-down edge.
 
 The amplifier needs exactly 1 uA into ibias, from a reference that stays on or starts with the
-amplifier. Its supply current of 3.05 uA at tt and code 15 (``make test``, extracted) excludes that
+amplifier. Its supply current of 2.97 uA at tt and code 15 (``make test``, extracted) excludes that
 reference. Every bench drives ibias from a PMOS mirror on vdd (w = 10 um, l = 10 um, low-threshold).
 The pin sits at 1.10 to 1.18 V while running, which leaves that mirror at least 436 mV across its
 output (ss_cold), so it delivers 0.993 to 1.006 uA at the five corners (row reference_compliance,

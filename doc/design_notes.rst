@@ -494,8 +494,8 @@ The 200 ms settle runs were the longest of CI. KLU in place of the default spars
 bench at tt, code 0, offset +0.3 V, in 105 s against 153 s, with a settle time of 0 ms in both, a
 final level of -0.1024 mV against -0.1027 mV, and at most 0.3 uV between the two waveforms. The
 transient benches (settle, settle_window, supply, function, thd) run with ``klu``. The startup bench
-does not. With klu and gear it advanced in steps of picoseconds from its start at ss_cold, ss_hot, ff_hot
-and fs_hot on the extracted core, and ran for over 16 minutes without reaching 5 us, while the
+does not. With klu and gear it ran for over 16 minutes at ss_cold, ss_hot, ff_hot and fs_hot on the
+extracted core without finishing, and at ss_cold it had reached only about 4 us after two minutes, while the
 default solver ran the same deck at ss_cold in 31 s and gave 104.1 us, the schematic's figure. For thd,
 ``make thd-start`` gives the same THD within 0.0001 percentage points with either solver. The noise bench
 does not, since KLU does not serve .noise.

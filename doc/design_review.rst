@@ -318,7 +318,7 @@ The covering runs below are on the chain of one device a segment.
        reported 0.184% against 0.449% from a settled start at ss_hot.
      - The bench starts from a settled running state.
      - Row thd. ``make thd-start``: 0.052% from the settled start against 0.078% from the earlier start at
-       tt, and 0.043% against 0.058% at ss_hot (extracted), the output's mean moving 0.1 mV over the
+       tt, and 0.043% against 0.058% at ss_hot (extracted), the output's mean moving 0.11 mV at most over the
        measured cycles; with klu the same within 0.0001 percentage points.
    * - V4
      - medium

@@ -27,66 +27,83 @@ the signal path is live 18 to 19 clock periods (549 to 580 us) after enable.
 
 ## Results
 
-Every figure below is from the run `make test` on a clean clone (`signoff run signoff/lufba.toml`),
-over the five corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C),
-ss_hot (ss, 1.62 V, 70 C), ff_hot (ff, 1.98 V, 70 C) and fs_hot (fs, 1.98 V, 70 C). The drawn core
-(OTA, PR, PR', capacitors and switches) is simulated from its extracted layout with capacitance, and
-the bias block, the DAC, the input inverters and the kit buffers of the sequencer from their schematics
-with junction areas and estimated wire loads.
+Every figure below is from the run `make test` by `.ci/run` on a clean clone of commit 9628cbd
+(`signoff run signoff/lufba.toml`), over the five corners of the specification: tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 70 C), ff_hot (ff, 1.98 V, 70 C) and fs_hot (fs,
+1.98 V, 70 C). The drawn core (OTA, PR, PR', capacitors and switches) is simulated from its extracted
+layout with capacitance, and the bias block, the DAC, the input inverters and the kit buffers of the
+sequencer from their schematics with junction areas and estimated wire loads. Every bench drives ibias
+from a PMOS mirror on vdd.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot |
 |---|---|---|---|---|---|---|
-| Function, gain of a 5 mV 200 Hz tone after enable, 300 mV offset (dB) | 19.5 to 20.5 | 19.96 | 19.96 | 19.95 | 19.95 | 19.94 |
-| Midband gain, code 0 (dB) | 19.5 to 20.5 | 20.25 | 20.23 | 20.22 | 20.25 | 20.24 |
-| Midband gain, code 15 (dB) | 19.5 to 20.5 | 20.31 | 20.29 | 20.30 | 20.37 | 20.39 |
-| Low-pass corner, code 0 (kHz) | 10 or more | 57.6 | 59.5 | 51.5 | 54.3 | 53.2 |
-| High-pass corner, code 0 (Hz) | 2 or less | 0.26 | 0.22 | 0.39 | 0.53 | 0.61 |
-| High-pass corner, code 15 (Hz) | 10 or more | 107.5 | 98.2 | 90.8 | 121.4 | 137.0 |
-| THD, 30 mV peak at 10 Hz, code 0 (%) | 1 or less | 0.055 | 0.056 | 0.18 | 0.20 | 0.19 |
-| Input noise, 1 Hz to 10 kHz, code 0, by .noise (uVrms) | 20 or less | 11.9 | 11.2 | 13.3 | 13.9 | 14.6 |
-| Settling after enable, worst of codes 0 and 15 and offsets of +/-300 mV (ms) | 2 or less | 0 | 0.101 | 0.096 | 0.083 | 0.083 |
-| Settling after a window that ended at a 300 mV output peak (ms) | 2 or less | 0 | 0.093 | 0.088 | 0.075 | 0.076 |
-| Phase margin (deg) | 60 or more | 88.7 | 88.6 | 88.7 | 88.7 | 88.9 |
-| Bias start-up (us) | 250 or less | 95.3 | 103.6 | 97.7 | 84.3 | 84.7 |
-| Supply current, code 15 (uA) | 8 or less | 3.05 | | | | |
+| Function, gain of a 5 mV 200 Hz tone after enable, 300 mV offset (dB) | 19.5 to 20.5 | 19.95 | 19.96 | 19.95 | 19.95 | 19.94 |
+| Midband gain, code 0 (dB) | 19.5 to 20.5 | 20.20 | 20.19 | 20.18 | 20.21 | 20.21 |
+| Midband gain, code 15 (dB) | 19.5 to 20.5 | 20.23 | 20.21 | 20.21 | 20.26 | 20.27 |
+| Low-pass corner, code 0 (kHz) | 10 or more | 55.0 | 56.8 | 48.3 | 50.6 | 49.7 |
+| High-pass corner, code 0 (Hz) | 2 or less | 0.28 | 0.24 | 0.25 | 0.39 | 0.52 |
+| High-pass corner, code 15 (Hz) | 10 or more | 130.7 | 114.7 | 106.5 | 151.0 | 165.6 |
+| THD, 30 mV peak at 10 Hz, code 0 (%) | 1 or less | 0.052 | 0.041 | 0.043 | 0.066 | 0.20 |
+| Input noise, 1 Hz to 10 kHz, code 0, by .noise with the inputs' junction shot noise (uVrms) | 20 or less | 12.4 | 11.6 | 13.7 | 14.3 | 14.8 |
+| Settling after enable, worst of codes 0 and 15 and offsets of +/-300 mV (ms) | 2 or less | 0 | 0.101 | 0.096 | 0 | 0.083 |
+| Settling after a window that ended at a 300 mV output peak (ms) | 2 or less | 0 | 0.094 | 0.088 | 0 | 0.076 |
+| Phase margin (deg) | 60 or more | 88.8 | 88.7 | 88.8 | 88.9 | 89.0 |
+| Bias start-up (us) | 250 or less | 95.2 | 104.1 | 97.7 | 83.8 | 84.1 |
+| Supply current, code 15 (uA) | 8 or less | 2.97 | | | | |
+
+The rows of the project's own, from the same run:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| v(xp) - v(vref) at code 0 (mV) | 50 or less | 0.27 | 0.05 | 27.0 | 22.1 | 16.6 |
+| Gross junction current on each input, code 0 (fA) | 160 or less | 0.76 | 0.14 | 73.4 | 73.5 | 73.5 |
+| OTA tail headroom, code 0 (mV) | 150 or more | 678 | 436 | 559 | 934 | 997 |
+| Supply rejection, lower of 50 Hz and 1 kHz and of codes 0 and 15 (dB) | 60 or more | 67.1 | 62.4 | 64.0 | 66.5 | 66.0 |
+| Final level against vref 200 ms after enable, worst case (mV) | within 50 | -0.10 | -0.16 | -0.16 | -0.13 | -0.20 |
+| Reference mirror current while running (uA) | 0.98 or more | 0.999 | 0.993 | 0.997 | 1.005 | 1.006 |
+| Model against transistors at code 8: high-pass / low-pass corner error (%) | 15 / 10 | 2.3 / 6.1 | 1.4 / 5.3 | 1.8 / 6.2 | 3.1 / 7.8 | 3.3 / 8.7 |
+| Model against transistors, mean passband gain error (dB) | within 0.2 | -0.12 | -0.11 | -0.11 | -0.16 | -0.15 |
+
+At 85 C, 15 C above the range, the ac rows hold at the three hot corners: the gain is 20.18 to
+20.27 dB, the low-pass corner 45.5 kHz or more, code 0 at 0.28, 0.48 and 0.79 Hz and code 15 at 106.0,
+155.2 and 190.8 Hz at ss_hot, ff_hot and fs_hot. A fifth of the gross junction current added into xn
+(row settle_leak, ss_hot) leaves the output 2.37 mV below vref 200 ms after enable and settles in
+0.096 ms. The DAC's largest step error is under 1e-7 LSB at every corner and 0.18 LSB over 24 mismatch
+samples (rows idac_dnl and idac_dnl_mismatch, limit 0.5 LSB).
 
 The midband gain is the largest value of the response. At code 0 it lies at 3.5 to 9 Hz, 0.2 to
 0.25 dB above the 19.96 dB of 1 kHz. At code 15 the rise follows the chain's higher conductance up to
-1.6 to 2.5 kHz, 0.25 to 0.45 dB above the gain at 10 kHz (ac bench, schematic and extracted core, `signoff sim signoff/lufba.toml ac --at code=0,15`, Design notes). With 24 mismatch
-samples, the code 0 corner reaches
-0.37 Hz at tt and 0.75 Hz at fs_hot at the mean plus three sigma (limit 2 Hz), and the code 15 corner
-56.5 Hz at tt and 51.6 Hz at ss_hot at the mean minus three sigma (limit 10 Hz). A settling time of 0
-means that the output never left the 20 mV band after enable.
+1.6 to 2.5 kHz, 0.25 to 0.45 dB above the gain at 10 kHz (ac bench, schematic and extracted core,
+`signoff sim signoff/lufba.toml ac --at code=0,15`, Design notes). With 24 mismatch samples, the code
+0 corner reaches 0.44 Hz at tt and 0.76 Hz at fs_hot at the mean plus three sigma (limit 2 Hz), the
+code 15 corner 83.2 Hz at tt and 70.7 Hz at ss_hot at the mean minus three sigma (limit 10 Hz), and the
+code 15 gain at fs_hot stays within 20.25 to 20.29 dB. A settling time of 0 means that the output never
+left the 20 mV band after enable.
 
-The drawn core alone (`signoff run signoff/lufba_core.toml`) has no DRC error in the kit's KLayout deck
-or in Magic's full rules, matches its schematic in LVS (865 devices, 16 ports), and gives a midband
-gain of 20.22 to 20.25 dB over the five corners on its block bench with bench bias currents, from its
-extraction. That run ends in SIGNOFF PASS. Its notes name the OTA, PR and switches as not laid out,
-because they are drawn inside lufba_core and have no layout of their own.
+The drawn core alone (`signoff run signoff/lufba_core.toml`, same run) has no DRC error in the kit's
+KLayout deck or in Magic's full rules, matches its schematic in LVS (781 devices and 16 ports), and
+gives a midband gain of 20.18 to 20.22 dB over the five corners on its block bench with bench bias
+currents, from its extraction. It covers 75812 um2. That run ends in SIGNOFF PASS. Its notes name the
+OTA, PR and switches as not laid out, because they are drawn inside lufba_core and have no layout of
+their own.
 
-The real-number model agrees with the transistors at code 8 over the five corners within 1.6 to 1.9%
-on the high-pass corner (row model_hp, limit 15%), 0.8 to 1.7% on the low-pass corner (row model_lp,
-limit 10%) and -0.09 to -0.13 dB on the mean passband gain (row model_gain, limit 0.2 dB), from
-`signoff sim signoff/lufba.toml model --schematic --samples 0` on the schematic core, since the drawn
-core does not yet have the one-device segments. The sequencer's self-checking
-testbench around the model counts no failed check, its reset test finds no unknown output (rows
-seq_bench and seq_reset, bench seq), and the sequencer routed by the stock OpenROAD flow on sky130hd
-has a worst setup slack of 1.41 ns, a worst hold slack of 0.16 ns and no routing, antenna or DRC
-violation at the slow and fast corners with a 5% derate (rows flow_setup, flow_hold and
-flow_violations, bench flow). Four planted faults are caught: pr_bias_swapped (row hp_code0),
-dac_bit3_halved (row idac_dnl of the DAC's code-table bench idac_codes, about 2 s a corner),
-seq_hold_short (row seq_bench) and, in the core's configuration, caps_dummy_column (LVS).
+The sequencer's self-checking testbench around the model counts no failed check, its reset test finds
+no unknown output (rows seq_bench and seq_reset, bench seq), and the sequencer routed by the stock
+OpenROAD flow on sky130hd has a worst setup slack of 1.41 ns, a worst hold slack of 0.16 ns and no
+routing, antenna or DRC violation at the slow and fast corners with a 5% derate (rows flow_setup,
+flow_hold and flow_violations, bench flow). Four planted faults are caught: pr_bias_swapped (row
+hp_code0), dac_bit3_halved (row idac_dnl of the DAC's code-table bench idac_codes), seq_hold_short
+(row seq_bench) and, in the core's configuration, caps_dummy_column (LVS).
 
-Of the stretch rows, THD for a 60 mV peak input at tt is 0.76% against a goal of 1%, and the power-down
-current is 3.4 nA at fs_hot against a goal of 20 nA. What is not met is listed in `signoff/pending`,
-which every CI run prints: four budgets of the plan for the pseudo-resistor, each with its best figure
-and the attempts recorded in the design notes. `make test` took 75 minutes on a clean clone on
-8 cores (`.ci/run`, ending in SIGNOFF PASS for both configurations), with a scratch simulation sharing
-two cores for its first half. The settle_window run at ss_cold and the five runs of the model bench
-under the planted DAC fault are the longest parts, and the run is over the 30 minutes that CI aims at.
-Longer sweeps are make targets whose results are recorded in the documents: the crossings
-(Corner crossings), the settle run over 24 mismatch samples and the gmin check
-(Design review), and the model's code table and distortion (the records).
+Of the stretch rows, THD for a 60 mV peak input at tt is 0.67% against a goal of 1%, and the
+power-down current, with the reference's mirror branch counted, is 3.38 nA at fs_hot against a goal
+of 20 nA. What is not met is listed in `signoff/pending`, which every CI run prints: four budgets of
+the plan for the pseudo-resistor, each with its best figure and the attempts recorded in the design
+notes. `.ci/run` took 19.7 minutes (1182 s) on that clean clone on 8 cores of its own, ending in
+SIGNOFF PASS for both configurations. Longer sweeps are make targets whose results are recorded in the
+documents: the crossings (Corner crossings), the settle run over 24 mismatch samples, the
+leakage-difference settle case at ff_hot and fs_hot, the gmin check (Design review), THD from both
+starts (the record thd_start.txt), and the model's code table and distortion (the records).
 
 ## Ports
 
