@@ -1,26 +1,12 @@
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
 namespace eval junction {}
 
 # subcircuits of a netlist as a dict of name to {ports lines}, continuation lines joined, comments dropped
 proc junction::circuits {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim [regsub {;.*$} $line ""]]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                error "continuation before any line"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines [string tolower $line]
-        }
-    }
     set circuits {}
     set name ""
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} $line]
+    foreach fields [netlist::lines $text] {
         if {[lindex $fields 0] eq ".subckt"} {
             if {$name ne ""} {
                 error "subcircuit $name has no .ends"

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
 namespace eval model {}
 
 # a spice number with an optional scale suffix (2p, 1.5meg, 3e-15)
@@ -23,7 +25,7 @@ proc model::subcircuit {text name} {
     set inside 0
     set body {}
     set found 0
-    foreach fields [model::netlist $text] {
+    foreach fields [netlist::lines $text] {
         if {[lindex $fields 0] eq ".subckt" && [lindex $fields 1] eq [string tolower $name]} {
             set inside 1
             set found 1
@@ -42,36 +44,12 @@ proc model::subcircuit {text name} {
     return $body
 }
 
-# every line of a netlist as lower-case fields, continuation lines joined and comments dropped
-proc model::netlist {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                error "continuation before any line"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    set result {}
-    foreach line $lines {
-        lappend result [regexp -all -inline {\S+} [string tolower $line]]
-    }
-    return $result
-}
-
 # the lines of one subcircuit with the project's own subcircuits under it expanded, inner nets named
 # instance/net; a kit device stays one line
 proc model::flatten {text name {prefix ""} {ports {}}} {
     set body [model::subcircuit $text $name]
     set names {}
-    foreach fields [model::netlist $text] {
+    foreach fields [netlist::lines $text] {
         if {[lindex $fields 0] eq ".subckt"} {
             dict set names [lindex $fields 1] [lrange $fields 2 end]
         }
