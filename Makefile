@@ -100,13 +100,15 @@ PYTHON_EXE ?= python3
 
 plots: rtl layout
 	mkdir -p build/plots doc/plots
+	# the sweeps' rows judge every code and amplitude against the limits of their own, so a sweep's status is
+	# not the plot's; plots.tcl fails on any run output that is missing
 	for corner in $(PLOT_CORNERS); do \
 	    $(SIGNOFF) sim -j 3 signoff/lufba.toml ac --corner $$corner --at code=$(PLOT_CODES) --samples 0 \
-	        --out build/plots/ac_codes_$$corner || exit 1; \
-	done
+	        --out build/plots/ac_codes_$$corner; \
+	done; true
 	$(SIGNOFF) sim -j 3 signoff/lufba.toml noise --corner tt --samples 0 --out build/plots/noise_tt
 	$(SIGNOFF) sim -j 3 signoff/lufba.toml settle --corner tt --samples 0 --out build/plots/settle_tt
-	$(SIGNOFF) sim -j 3 signoff/lufba.toml thd --corner tt --at vpk=0.01,0.03,0.06,0.1 --samples 0 --out build/plots/thd_tt
+	-$(SIGNOFF) sim -j 3 signoff/lufba.toml thd --corner tt --at vpk=0.01,0.03,0.06,0.1 --samples 0 --out build/plots/thd_tt
 	tclsh scripts/plots.tcl build/plots doc/records doc/plots
 	$(PYTHON_EXE) scripts/layout_plot.py build/layout/lufba_core.gds \
 	    $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp doc/plots/core.png

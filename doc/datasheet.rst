@@ -334,9 +334,9 @@ High-pass code
 --------------
 
 The code sets (code + 1) units of 10 nA from the DAC into both pseudo-resistors, and the corner goes as
-about (code + 1) to the power 2.3. The table gives the high-pass corner in Hz at each code, from
-``make plots`` (``signoff sim ac``, extracted). The gain stays within 20.23 to 20.39 dB and the
-low-pass corner within 49.0 to 59.5 kHz at every code and corner of the table.
+about (code + 1) to the power 2.2, a ratio of 460 from code 0 to code 15 at tt. The table gives the high-pass corner in Hz at each code, from
+``make plots`` (``signoff sim ac``, extracted). The gain stays within 20.19 to 20.27 dB and the
+low-pass corner within 48.3 to 56.8 kHz at every code and corner of the table.
 
 .. list-table::
    :header-rows: 1
@@ -346,69 +346,69 @@ low-pass corner within 49.0 to 59.5 kHz at every code and corner of the table.
      - tt
      - fs_hot
    * - 0
-     - 0.221
-     - 0.262
-     - 0.607
+     - 0.235
+     - 0.284
+     - 0.521
    * - 1
-     - 1.17
-     - 1.34
-     - 2.08
+     - 1.30
+     - 1.51
+     - 2.39
    * - 2
-     - 3.05
-     - 3.41
-     - 4.96
-   * - 3
+     - 3.47
+     - 3.95
      - 5.90
-     - 6.52
-     - 9.20
+   * - 3
+     - 6.80
+     - 7.69
+     - 11.1
    * - 4
-     - 9.68
-     - 10.6
-     - 14.7
+     - 11.3
+     - 12.7
+     - 17.8
    * - 5
-     - 14.3
-     - 15.7
-     - 21.4
-   * - 6
-     - 19.8
-     - 21.7
-     - 29.2
-   * - 7
+     - 16.8
+     - 18.9
      - 26.1
-     - 28.5
-     - 38.0
+   * - 6
+     - 23.3
+     - 26.3
+     - 35.6
+   * - 7
+     - 30.7
+     - 34.6
+     - 46.5
    * - 8
-     - 33.1
-     - 36.1
-     - 47.7
+     - 39.0
+     - 43.9
+     - 58.4
    * - 9
-     - 40.7
-     - 44.4
-     - 58.3
+     - 48.0
+     - 54.2
+     - 71.3
    * - 10
-     - 49.0
-     - 53.5
-     - 69.6
+     - 57.7
+     - 65.2
+     - 85.3
    * - 11
-     - 57.9
-     - 63.0
-     - 81.8
+     - 68.0
+     - 77.0
+     - 99.8
    * - 12
-     - 67.3
-     - 73.4
-     - 94.6
+     - 78.9
+     - 89.4
+     - 115
    * - 13
-     - 77.1
-     - 84.2
-     - 108
+     - 90.4
+     - 103
+     - 132
    * - 14
-     - 87.5
-     - 95.6
-     - 122
+     - 102
+     - 116
+     - 148
    * - 15
-     - 98.2
-     - 107
-     - 137
+     - 115
+     - 131
+     - 166
 
 .. figure:: plots/response.png
 
@@ -416,7 +416,7 @@ low-pass corner within 49.0 to 59.5 kHz at every code and corner of the table.
 
 .. figure:: plots/fhp_code.png
 
-   High-pass corner against code at tt, ss_cold and fs_hot, from ``make plots`` (``signoff sim ac``, extracted, solid) and ``make model-codes`` (model, dashed).
+   High-pass corner against code at tt, ss_cold and fs_hot, from ``make plots`` (``signoff sim ac``, extracted, solid) and ``make model-codes`` (model, dashed, its record of commit 9d88ee9 on the first chain).
 
 The corner at one code spreads by 2.75 times over the corners at code 0 and by 1.5 times at code 15.
 A system that needs a given corner to better than that must trim the code per chip.
@@ -707,7 +707,7 @@ Curves
 
 .. figure:: plots/thd.png
 
-   THD at 10 Hz against input amplitude, code 0, tt, from ``make model-thd`` (model) and ``make plots`` (``signoff sim thd``, extracted). Above about 60 mV the output reaches the OTA's range.
+   THD at 10 Hz against input amplitude, code 0, tt, from ``make model-thd`` (model, its record of commit 9d88ee9 on the first chain) and ``make plots`` (``signoff sim thd``, extracted). Above about 60 mV the output reaches the OTA's range.
 
 .. figure:: plots/noise.png
 

@@ -302,15 +302,15 @@ The covering runs below are on the chain of one device a segment.
        junction leakage").
      - Row input_common_mode at every corner, at most 50 mV: 26.99 mV at ss_hot, 22.10 mV at ff_hot and
        16.56 mV at fs_hot with 0.56 V or more on the tail (op, extracted). Rows gain_85c, lp_corner_85c,
-       hp_code0_85c and hp_code15_85c at ss_hot, ff_hot and fs_hot: code 0 at 0.30 to 0.83 Hz and the
-       low-pass corner at 52 kHz or more (ac at 85 C, schematic, and ``make test``).
+       hp_code0_85c and hp_code15_85c at ss_hot, ff_hot and fs_hot: code 0 at 0.28 to 0.79 Hz, code 15
+       at 106 Hz or more and the low-pass corner at 45.5 kHz or more (``make test``, extracted).
    * - V2
      - high
      - 0.1 pA more into xn moved vout by 14.4 mV between 3 and 201 ms at ss_hot, since the kit's
        mismatch varies thresholds only and no sample bounds a leakage difference.
      - As V1, and a settle case with a fifth of one chain's gross junction current added into xn.
-     - Rows settle_leak and settle_leak_final at ss_hot: 15.0 fA added, -2.48 mV against vref, no
-       settling time (settle_leak, schematic, and ``make test``). ``make settle-leak``, extracted: 14.69 fA
+     - Rows settle_leak and settle_leak_final at ss_hot: -2.37 mV against vref and 0.096 ms
+       (``make test``, extracted), and 15.0 fA added, -2.48 mV on the schematic. ``make settle-leak``, extracted: 14.69 fA
        added, -2.73 mV at ff_hot and -2.62 mV at fs_hot, settled in 0.086 ms and 0.085 ms.
    * - V3
      - medium
@@ -332,9 +332,10 @@ The covering runs below are on the chain of one device a segment.
      - medium
      - The gain row reads the top of the chain's distributed RC rise, 20.39 dB at 2 kHz at fs_hot, code
        15, with no mismatch, and the documents placed the code 15 peak at 3 to 60 Hz.
-     - A gain row over 24 mismatch samples at fs_hot, code 15, and the peak placed at 1.3 to 2 kHz in
-       the README and the datasheet.
-     - Row gain_code15_mismatch_fs_hot (``make test``).
+     - A gain row over 24 mismatch samples at fs_hot, code 15, and the peak placed at 1.6 to 2.5 kHz
+       in the README and the datasheet.
+     - Row gain_code15_mismatch_fs_hot, 20.25 to 20.29 dB at the mean minus and plus three sigma
+       (``make test``).
    * - V6
      - medium
      - In power-down the 1 uA reference still flowed into vss through the bias block's reference gate,

@@ -65,7 +65,7 @@ devices of the same size, and three pair units a side against eight upper diode 
 the conductance does not move with the common level, and it contains no threshold. It does move with
 the voltage across a segment, through sinh(v / 2 UT) and the pair's soft minimum, which is why the chain
 has eight segments. The diode current Id is the code current, so the corner goes as (code + 1) to the
-power n + 1 (about 2.3) while the pair current Ip stays fixed.
+power n + 1 (about 2.2 in the ac runs) while the pair current Ip stays fixed.
 
 The wells on vdd are what make the drive work at the kit's fs corner. There the low-threshold PMOS is
 so fast that a device with its well on its source conducts tens of picoamperes with no gate drive, the

@@ -7,7 +7,7 @@ level and the high-pass corner. Each of its eight segments has its own gate, dri
 PMOS pair whose common source follows the average of the segment's two end nodes, so the resistance
 holds as the signal swings. Every PMOS of the pseudo-resistor sits in a well on vdd, which keeps the
 drive's thresholds and body effect cancelled and its devices saturated from the slow cold to the fast
-hot corners. A 4-bit current DAC programs the corner, which goes as about (code + 1) to the power 2.3.
+hot corners. A 4-bit current DAC programs the corner, which goes as about (code + 1) to the power 2.2.
 The amplifier powers down between acquisition windows, and a sequencer holds fast-settle switches for
 16 cycles of a 32.768 kHz clock after enable. The output is on its baseline within about 0.1 ms, and
 the signal path is live 18 to 19 clock periods (549 to 580 us) after enable.
