@@ -123,9 +123,9 @@ starts (the record thd_start.txt), and the model's code table and distortion (th
 | File | Subcircuit | Contents |
 |---|---|---|
 | spice/lufba_ota.spice | lufba_ota | folded cascode, low-threshold PMOS input pair, self-cascode sources |
-| spice/lufba_pr.spice | lufba_pr | eight segments, each with its averaging pair, two diodes and a code-current sink |
+| spice/lufba_pr.spice | lufba_pr | eight segments, each one 0.42/20 um resistor device with its averaging pair, two diodes and a code-current sink |
 | spice/lufba_idac.spice | lufba_idac | (code + 1) units of 10 nA on two matched outputs |
-| spice/lufba_bias.spice | lufba_bias | mirrors of the 1 uA reference, all cut in power-down |
+| spice/lufba_bias.spice | lufba_bias | mirrors of the 1 uA reference, all cut in power-down, the reference's own path included |
 | spice/lufba_fsw.spice | lufba_fsw | S1 and S2 as low-threshold PMOS, S3 as a transmission gate |
 | spice/lufba_core.spice | lufba_core | OTA and the feedback network with 44 MIM units of 0.5 pF |
 | spice/lufba.spice | lufba | core, DAC, bias and the input inverters |
@@ -166,8 +166,10 @@ flow on sky130hd, into build/flow), `make model-codes` and `make model-thd` (the
 corner at every code at three corners and its THD against amplitude, into the records), `make plots`
 (the datasheet's curves, into doc/plots), `make pr-bench` (pseudo-resistor
 block bench at tt, ss_cold and ff_hot), `make settle-mismatch` (settle at code 0 over 24 mismatch
-samples at tt), `make gmin` (the code 0 corner and the settle time with gmin lowered from 1e-15 to
-1e-16 S) and `make crossings` (each block's shortest bench and the ac bench at the seven corner
+samples at tt), `make gmin` (the leakage benches at ss_hot with gmin lowered from 1e-17 to 1e-18 and
+1e-19 S, and the code 0 corner at tt from 1e-15 to 1e-16 S), `make settle-leak` (the
+leakage-difference settle case at ff_hot and fs_hot), `make thd-start` (the thd bench from its settled
+start and from the earlier one, with and without klu) and `make crossings` (each block's shortest bench and the ac bench at the seven corner
 crossings, recorded in Corner crossings).
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 (with d_cosim),
