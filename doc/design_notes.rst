@@ -731,3 +731,11 @@ The case that shows the model refusing a 3 us step echoed the simulator's output
 sign-off takes for a failed run, so rows seq_bench and seq_reset had no value although the bench
 counted no failure (``signoff sim signoff/lufba.toml seq``). The bench now echoes that output only when
 the refusal is missing.
+
+Plot sweeps stopped by their own rows
+-------------------------------------
+
+``make plots`` stopped after its first ac sweep. The sweep sets every code from 0 to 15, and the rows
+of the ac bench judge each of them against the limits of codes 0 and 15 (and the 85 C rows add a run
+at each code), so ``signoff sim`` ended with a missed row although every run had finished. The sweeps'
+status no longer stops the target, and scripts/plots.tcl fails on any run output that is missing.
