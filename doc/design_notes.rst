@@ -739,3 +739,15 @@ Plot sweeps stopped by their own rows
 of the ac bench judge each of them against the limits of codes 0 and 15 (and the 85 C rows add a run
 at each code), so ``signoff sim`` ended with a missed row although every run had finished. The sweeps'
 status no longer stops the target, and scripts/plots.tcl fails on any run output that is missing.
+
+Leakage-difference settle case still drifting at 200 ms
+-------------------------------------------------------
+
+The settle_leak waveform at ss_hot was plotted over the whole run. After the enable transients it
+drifts from 809.8 mV to 807.6 mV between 5 and 200 ms, still at a nearly constant slope, because the
+added 14.7 fA charges C2 through the chain with a time constant of about 0.6 s at code 0 (1 / (2 pi x
+0.254 Hz)). The level at 200 ms (-2.37 mV against vref) is therefore not the level that the output
+reaches. The bench now also solves the operating point with the same added current and prints it as
+steady_mv, judged by row settle_leak_steady: -8.16 mV against -0.13 mV without the current (extracted
+core, ss_hot, ``signoff sim signoff/lufba.toml settle_leak --corner ss_hot``). The ff_hot and fs_hot
+figures of ``make settle-leak`` in the section on junction leakage were made before this figure existed.

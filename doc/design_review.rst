@@ -309,8 +309,9 @@ The covering runs below are on the chain of one device a segment.
      - 0.1 pA more into xn moved vout by 14.4 mV between 3 and 201 ms at ss_hot, since the kit's
        mismatch varies thresholds only and no sample bounds a leakage difference.
      - As V1, and a settle case with a fifth of one chain's gross junction current added into xn.
-     - Rows settle_leak and settle_leak_final at ss_hot: -2.37 mV against vref and 0.096 ms
-       (``make test``, extracted), and 15.0 fA added, -2.48 mV on the schematic. ``make settle-leak``, extracted: 14.69 fA
+     - Rows settle_leak, settle_leak_final and settle_leak_steady at ss_hot: 0.096 ms, -2.37 mV
+       against vref at 200 ms and -8.16 mV at the operating point that the output drifts to
+       (settle_leak, extracted), and 15.0 fA added, -2.48 mV at 200 ms on the schematic. ``make settle-leak``, extracted: 14.69 fA
        added, -2.73 mV at ff_hot and -2.62 mV at fs_hot, settled in 0.086 ms and 0.085 ms.
    * - V3
      - medium

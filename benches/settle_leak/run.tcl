@@ -17,6 +17,15 @@ set log [deck::run op [deck::top "lufba gross junction current on xn, code 0" 0 
 set gross [expr {1e-15 * [deck::figure $log ileak_xn_fa]}]
 set added [expr {0.2 * $gross}]
 
+# the level that the output drifts to with that current, which 200 ms at a time constant of about half a
+# second at code 0 does not reach
+set steady [deck::top "lufba operating point with a fifth of the gross junction current more into xn, code 0" 0 $gmin \
+    "op\nlet steady_mv = (v(vout) - v(vref)) * 1e3\necho \"steady_mv = \$&steady_mv\""]
+if {![regsub -line {^\.control$} $steady "Ileak vss x1.xcore.xn dc $added\n.control" steady]} {
+    error "the operating-point deck has no control section"
+}
+set steady_mv [deck::figure [deck::run steady $steady] steady_mv]
+
 # the settle bench, with that current and the lower gmin
 set deck [deck::read [file join $root benches settle.sp]]
 set title [lindex [split $deck \n] 0]
@@ -42,4 +51,5 @@ set log [deck::run settle $deck]
 puts "ileak_xn_fa = [format %.5g [expr {$gross * 1e15}]]"
 puts "added_fa = [format %.5g [expr {$added * 1e15}]]"
 puts "final_mv = [deck::figure $log final_mv]"
+puts "steady_mv = $steady_mv"
 puts [exec tclsh [file join $root measure settle_post.tcl] [file join $work settle.txt] 1e-3 0.201 0.02]
