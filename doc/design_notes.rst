@@ -751,3 +751,11 @@ reaches. The bench now also solves the operating point with the same added curre
 steady_mv, judged by row settle_leak_steady: -8.16 mV against -0.13 mV without the current (extracted
 core, ss_hot, ``signoff sim signoff/lufba.toml settle_leak --corner ss_hot``). The ff_hot and fs_hot
 figures of ``make settle-leak`` in the section on junction leakage were made before this figure existed.
+
+gmin record read the 85 C line
+------------------------------
+
+The first ``make gmin`` after the 85 C rows recorded the code 0 corner at tt as 0.3633 Hz, the figure
+of the ac bench's 85 C run at that corner, because the record took the last line of the run that named
+the bench and the corner. It now leaves out lines with a temperature of their own, and records
+0.29596 Hz, the figure of the ac row at tt.

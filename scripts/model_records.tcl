@@ -1,6 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-foreach name {wrdata bandpass thd model} {
+foreach name {text wrdata bandpass thd model} {
     source [file join $root measure $name.tcl]
 }
 source [file join $root benches model sine.tcl]
@@ -11,13 +11,6 @@ if {$argc != 2 || [lindex $argv 0] ni {codes thd}} {
 }
 lassign $argv record table
 set config signoff/lufba.toml
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # the commit that the records come from, and whether the tree differs from it
 proc revision {} {
@@ -43,7 +36,7 @@ proc bench {corner out} {
     }
     set folder [lindex $folders 0]
     set figures {}
-    foreach {- name value} [regexp -all -line -inline {^(\w+) = (\S+)$} [read_text [file join $folder command.log]]] {
+    foreach {- name value} [regexp -all -line -inline {^(\w+) = (\S+)$} [text::load [file join $folder command.log]]] {
         dict set figures $name $value
     }
     return [list [file join $folder lufba_amp.params] $figures]
@@ -51,7 +44,7 @@ proc bench {corner out} {
 
 # supply of a corner from the locked limits
 proc supply {corner} {
-    set text [read_text signoff/lufba.limits.toml]
+    set text [text::load signoff/lufba.limits.toml]
     set pattern [format {\[\[corner\]\]\s+name = "%s"[^\[]*?\nvdd = (\S+)} $corner]
     if {![regexp $pattern $text -> vdd]} {
         error "no supply for corner $corner"

@@ -3,21 +3,9 @@
 # schematic; writes doc/records/thd_start.txt
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source measure/text.tcl
 source measure/wrdata.tcl
 source measure/thd.tcl
-
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 proc replace {pattern replacement text what} {
     if {![regsub -line $pattern $text $replacement result]} {
@@ -29,8 +17,8 @@ proc replace {pattern replacement text what} {
 
 file delete -force build/thd_start
 file mkdir build/thd_start
-set deck [slurp benches/thd.sp]
-set config [slurp signoff/lufba.toml]
+set deck [text::load benches/thd.sp]
+set config [text::load signoff/lufba.toml]
 
 # variants of the deck, each in a copy of the configuration that points its thd bench at it
 set sparse [replace {^(\.option reltol=1e-4 abstol=1e-15) klu$} {\1} $deck "the deck's option line"]
@@ -39,8 +27,8 @@ set old [replace {^Vfs fssource 0 0$} {Vfs fssource 0 pwl(0 {vdd} 1m {vdd} 1.000
 set old [replace {^tran 100u 2000m 0 250u$} {tran 100u 1001m 0 250u} $old "the transient"]
 set variants [dict create settled $sparse settled_klu $deck earlier $old]
 dict for {variant text} $variants {
-    spill build/thd_start/thd_$variant.sp $text
-    spill build/thd_start/lufba_$variant.toml \
+    text::save build/thd_start/thd_$variant.sp $text
+    text::save build/thd_start/lufba_$variant.toml \
         [replace {^deck = "benches/thd\.sp"$} "deck = \"build/thd_start/thd_$variant.sp\"" $config "the thd bench"]
 }
 
@@ -120,6 +108,6 @@ view       corner   start          thd (%) drift (mV)
 
 [join $checks \n]
 "
-spill doc/records/thd_start.txt $record
+text::save doc/records/thd_start.txt $record
 puts -nonewline $record
 exit $failed

@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach name {wrdata bandpass thd model} {
+foreach name {text wrdata bandpass thd model} {
     source [file join $root measure $name.tcl]
 }
 source [file join $root benches model sine.tcl]
@@ -15,19 +15,6 @@ set vdd $env(SIGNOFF_VDD)
 set mim sky130_fd_pr__cap_mim_m3_1
 set pi [expr {acos(-1.0)}]
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # writes a deck with the header and netlist after its title line, runs it, returns its log
 proc spice {name text} {
     global work env
@@ -35,15 +22,15 @@ proc spice {name text} {
     set deck [lindex $lines 0]\n
     append deck ".include \"$env(SIGNOFF_HEADER)\"\n.include \"$env(SIGNOFF_NETLIST)\"\n"
     append deck [join [lrange $lines 1 end] \n]
-    write_text [file join $work $name.sp] $deck
+    text::save [file join $work $name.sp] $deck
     set log [file join $work $name.log]
 
     # notes on stderr would break the echoed lines, so each stream has its own file
     if {[catch {exec sh -c "cd '$work' && ngspice -b '$name.sp' > '$name.log' 2> '$name.err'"} message]} {
         error "$name: ngspice failed, see $log and $name.err"
     }
-    set text [read_text $log]
-    foreach line [split $text\n[read_text [file join $work $name.err]] \n] {
+    set text [text::load $log]
+    foreach line [split $text\n[text::load [file join $work $name.err]] \n] {
         if {[regexp -nocase {^\s*error\M} $line] || [regexp -nocase {simulation\(s\) aborted} $line]} {
             error "$name: $line"
         }
@@ -100,7 +87,7 @@ proc run {} {
     global root work vdd mim pi env
 
     # capacitors of the extracted core, one simulated unit for each mim size
-    set core [model::flatten [read_text $env(SIGNOFF_NETLIST)] lufba_core]
+    set core [model::flatten [text::load $env(SIGNOFF_NETLIST)] lufba_core]
     lassign [model::capacitance $core xn vin $mim] c1_sizes c1_wire
     lassign [model::capacitance $core xn {vout amp} $mim] c2_sizes c2_wire
     set others [model::others $core xn {vin vout amp}]
@@ -135,7 +122,7 @@ proc run {} {
     }
 
     # pseudo-resistor against code, fed by the dac
-    set log [spice pr [read_text [file join $root benches model pr.sp]]]
+    set log [spice pr [text::load [file join $root benches model pr.sp]]]
     set conductances {}
     set ratios {}
     for {set code 0} {$code < 16} {incr code} {
@@ -145,12 +132,12 @@ proc run {} {
     }
 
     # ota with its load, and its output range
-    set log [spice ota [read_text [file join $root benches model ota.sp]]]
+    set log [spice ota [text::load [file join $root benches model ota.sp]]]
     set gm [figure $log gm]
     set gain [figure $log gain]
     set ugf [figure $log ugf_hz]
     set c_ota [figure $log c_in]
-    set log [spice range [read_text [file join $root benches model range.sp]]]
+    set log [spice range [text::load [file join $root benches model range.sp]]]
     set levels {}
     set gains {}
     foreach {- level value} [regexp -all -line -inline {^range (\S+) (\S+)$} $log] {
@@ -162,9 +149,9 @@ proc run {} {
     lassign [model::range $levels $gains 100] vout_min vout_max
 
     # the whole amplifier as the ac bench runs it, at code 8
-    set ac [read_text [file join $root benches ac.sp]]
-    set fixture [read_text [file join $root benches fixture.spice]]
-    set top [read_text [file join $root spice lufba.spice]]
+    set ac [text::load [file join $root benches ac.sp]]
+    set fixture [text::load [file join $root benches fixture.spice]]
+    set top [text::load [file join $root spice lufba.spice]]
     set top [regsub -all -line {^\.include spice/lufba_core\.spice$} $top ""]
     set fixture [regsub -line {^\.include spice/lufba\.spice$} $fixture [string map {\\ \\\\ & \\&} $top]]
     if {![regsub -line {^\.include benches/fixture\.spice$} $ac [string map {\\ \\\\ & \\&} $fixture] ac]} {
@@ -198,7 +185,7 @@ proc run {} {
         append text [format "%s = %.9g\n" $name $value]
     }
     set params [file join $work lufba_amp.params]
-    write_text $params $text
+    text::save $params $text
 
     # the model's own corners and gain from sine amplitudes at code 8, as the transistors ran
     set results [sine::corners $params 8 [expr {$vdd / 2.0}] 0.3 [file join $work sine]]

@@ -1,5 +1,4 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-source [file join $root measure junction.tcl]
 source [file join $root benches op deck.tcl]
 
 set work [deck::environment]
@@ -14,7 +13,7 @@ if {![info exists env(SIGNOFF_TEMP)]} {
     error "SIGNOFF_TEMP is not set"
 }
 set kelvin [expr {[deck::parameter TEMP 0] + 273.15}]
-set netlist [deck::read $env(SIGNOFF_NETLIST)]
+set netlist [text::load $env(SIGNOFF_NETLIST)]
 lassign [dict get [junction::circuits $netlist] lufba_core] ports
 set ground [lindex $ports end]
 set sources ""
@@ -29,7 +28,7 @@ if {![regexp -nocase -indices -line {^\.subckt\s+lufba_core\s} $netlist start]
 set first [lindex $stop 0]
 set netlist "[string range $netlist 0 [expr {$first - 1}]]$sources[string range $netlist $first end]"
 set shot [file join $work noise_netlist.spice]
-deck::write $shot ".param gshot_xn=0 gshot_xp=0\n$netlist"
+text::save $shot ".param gshot_xn=0 gshot_xp=0\n$netlist"
 
 # gross junction current of each input from the operating point, then .noise without and with its shot noise
 set control [deck::junctions x1.xcore xn xp]

@@ -1,17 +1,8 @@
+foreach name {text junction} {
+    source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] measure $name.tcl]
+}
+
 namespace eval deck {}
-
-proc deck::read {path} {
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-    return $text
-}
-
-proc deck::write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # the run folder, once the variables that signoff sets for a command bench are known to be there
 proc deck::environment {} {
@@ -43,17 +34,17 @@ proc deck::parameter {name default} {
 # netlist and the top subcircuit give
 proc deck::circuits {} {
     global env root
-    set top [deck::read [file join $root spice lufba.spice]]
+    set top [text::load [file join $root spice lufba.spice]]
     set top [regsub -all -line {^\.include .*$} $top ""]
-    return [junction::circuits "[deck::read $env(SIGNOFF_NETLIST)]\n$top"]
+    return [junction::circuits "[text::load $env(SIGNOFF_NETLIST)]\n$top"]
 }
 
 # the benches' fixture with the top subcircuit written into it, so the netlist that signoff gives holds the rest
 proc deck::fixture {} {
     global root
-    set top [deck::read [file join $root spice lufba.spice]]
+    set top [text::load [file join $root spice lufba.spice]]
     set top [regsub -all -line {^\.include spice/lufba_core\.spice$} $top ""]
-    set fixture [deck::read [file join $root benches fixture.spice]]
+    set fixture [text::load [file join $root benches fixture.spice]]
     if {![regsub -line {^\.include spice/lufba\.spice$} $fixture [string map {\\ \\\\ & \\&} $top] fixture]} {
         error "benches/fixture.spice does not include the top subcircuit"
     }
@@ -123,12 +114,12 @@ proc deck::net {path block net} {
 proc deck::run {name text} {
     global env
     set work $env(SIGNOFF_DIR)
-    deck::write [file join $work $name.sp] $text
+    text::save [file join $work $name.sp] $text
     set log [file join $work $name.log]
     if {[catch {exec sh -c "cd '$work' && ngspice -b '$name.sp' > '$name.log' 2>&1"}]} {
         error "$name: ngspice failed, see $log"
     }
-    set text [deck::read $log]
+    set text [text::load $log]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error\M} $line] || [regexp -nocase {simulation\(s\) aborted} $line]
                 || [regexp -nocase {no such vector} $line]} {

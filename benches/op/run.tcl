@@ -1,5 +1,4 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-source [file join $root measure junction.tcl]
 source [file join $root benches op deck.tcl]
 
 set work [deck::environment]

@@ -1,5 +1,4 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-source [file join $root measure junction.tcl]
 source [file join $root benches op deck.tcl]
 
 set work [deck::environment]
@@ -27,12 +26,12 @@ if {![regsub -line {^\.control$} $steady "Ileak vss x1.xcore.xn dc $added\n.cont
 set steady_mv [deck::figure [deck::run steady $steady] steady_mv]
 
 # the settle bench, with that current and the lower gmin
-set deck [deck::read [file join $root benches settle.sp]]
+set deck [text::load [file join $root benches settle.sp]]
 set title [lindex [split $deck \n] 0]
 set edits [list \
     {^\.param code=0 offset=0\.3$} ".param code=0 offset=$offset" \
     {^\.include benches/fixture\.spice$} [deck::fixture] \
-    {^\.include benches/sequencer\.spice$} [deck::read [file join $root benches sequencer.spice]] \
+    {^\.include benches/sequencer\.spice$} [text::load [file join $root benches sequencer.spice]] \
     {^shell cp .*lufba_seq\.vvp.*$} "" \
     {^\.option reltol=1e-4 abstol=1e-15 klu gmin=1e-17$} ".option reltol=1e-4 abstol=1e-15 klu gmin=$gmin\nIleak vss x1.xcore.xn dc $added"]
 foreach {pattern replacement} $edits {
