@@ -68,7 +68,9 @@ At 85 C, 15 C above the range, the ac rows hold at the three hot corners: the ga
 20.27 dB, the low-pass corner 45.5 kHz or more, code 0 at 0.28, 0.48 and 0.79 Hz and code 15 at 106.0,
 155.2 and 190.8 Hz at ss_hot, ff_hot and fs_hot. A fifth of the gross junction current added into xn
 (row settle_leak, ss_hot) leaves the output 2.37 mV below vref 200 ms after enable and settles in
-0.096 ms. The DAC's largest step error is under 1e-7 LSB at every corner and 0.18 LSB over 24 mismatch
+0.096 ms. The output is then still drifting, with a time constant of about 0.6 s, towards its operating
+point with that current, 8.16 mV below vref (row settle_leak_steady, added after that run and measured
+by `signoff sim signoff/lufba.toml settle_leak --corner ss_hot`, extracted). The DAC's largest step error is under 1e-7 LSB at every corner and 0.18 LSB over 24 mismatch
 samples (rows idac_dnl and idac_dnl_mismatch, limit 0.5 LSB).
 
 The midband gain is the largest value of the response. At code 0 it lies at 3.5 to 9 Hz, 0.2 to
