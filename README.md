@@ -102,7 +102,8 @@ power-down current, with the reference's mirror branch counted, is 3.38 nA at fs
 of 20 nA. What is not met is listed in `signoff/pending`, which every CI run prints: four budgets of
 the plan for the pseudo-resistor, each with its best figure and the attempts recorded in the design
 notes. `.ci/run` took 19.7 minutes (1182 s) on that clean clone on 8 cores of its own, ending in
-SIGNOFF PASS for both configurations. Longer sweeps are make targets whose results are recorded in the
+SIGNOFF PASS for both configurations, and 14.7 minutes (880 s) on a clean clone of commit 2ae9bcf, which
+adds row settle_leak_steady, again ending in SIGNOFF PASS for both. Longer sweeps are make targets whose results are recorded in the
 documents: the crossings (Corner crossings), the settle run over 24 mismatch samples, the
 leakage-difference settle case at ff_hot and fs_hot, the gmin check (Design review), THD from both
 starts (the record thd_start.txt), and the model's code table and distortion (the records).
