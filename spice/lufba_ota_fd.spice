@@ -47,17 +47,42 @@ xtopn_low2 topn_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0
 xtopn_high1 outn ib_tail topn_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtopn_high2 outn ib_tail topn_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* the sink reference is copied from the tail line, two units of 125 nA, so that sources and sinks share one
-* reference and the common-mode loop corrects only this block's own mirror errors, not those between two
-* lines of the bias block
+* the sink reference is copied from the tail line, so that sources and sinks share one reference and the
+* common-mode loop takes up only this block's own mirror errors, not the 6% between two lines of the bias
+* block at fs_hot; eight units of 125 nA on each side, because the error of a two-unit reference lands on
+* every sink at once and moved the output common mode by 8.6 mV rms over the mismatch samples
 xsinkcopy_low1 sinkcopy_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkcopy_low2 sinkcopy_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkcopy_low3 sinkcopy_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkcopy_low4 sinkcopy_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkcopy_low5 sinkcopy_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkcopy_low6 sinkcopy_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkcopy_low7 sinkcopy_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkcopy_low8 sinkcopy_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkcopy_high1 sinkref ib_tail sinkcopy_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkcopy_high2 sinkref ib_tail sinkcopy_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkcopy_high3 sinkref ib_tail sinkcopy_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkcopy_high4 sinkref ib_tail sinkcopy_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkcopy_high5 sinkref ib_tail sinkcopy_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkcopy_high6 sinkref ib_tail sinkcopy_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkcopy_high7 sinkref ib_tail sinkcopy_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkcopy_high8 sinkref ib_tail sinkcopy_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkref_low1 sinkref_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long lower half keeps the sink gm and flicker low
 xsinkref_low2 sinkref_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkref_low3 sinkref_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkref_low4 sinkref_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkref_low5 sinkref_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkref_low6 sinkref_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkref_low7 sinkref_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkref_low8 sinkref_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkref_high1 sinkref sinkref sinkref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; upper half, aspect ratio 5 above the lower
 xsinkref_high2 sinkref sinkref sinkref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkref_high3 sinkref sinkref sinkref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkref_high4 sinkref sinkref sinkref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkref_high5 sinkref sinkref sinkref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkref_high6 sinkref sinkref sinkref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkref_high7 sinkref sinkref sinkref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkref_high8 sinkref sinkref sinkref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * folding sinks, nine units a side for 1.125 uA: the input's 0.625, the output's 0.25 and the common-mode
 * pair's 0.25
@@ -108,8 +133,8 @@ xcascp outp ib_casc foldp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.1
 xcascn outn ib_casc foldn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * common-mode sense, capacitive, so that it neither loads the outputs nor puts a dc path on them; a gate-input
-* sense has no headroom at 0.3 V a side at ss_cold, a linear resistive one would load the outputs, and a
-* diode-connected pair from each output spans 1e-14 to 1e-7 S over the corners
+* sense has no headroom at 0.3 V a side at ss_cold, a linear resistive one would load the outputs, and the
+* conductance of a diode-connected pair from each output spans five decades over the corners
 xsensep1 sense outp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 ; 1 pF a side swamps the pair's gates on the sense node
 xsensep2 sense outp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xsensen1 sense outn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
@@ -141,10 +166,10 @@ xcmtail_high8 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0
 * common-mode pair: the sense half feeds both folding nodes alike and the reference half goes to vss, so a higher
 * output common mode turns the sense half down and the cascodes pull both outputs down; 1 uA keeps the pair
 * within a few mV of balance while it takes up the mirrors' errors
-xcmsensep foldp sense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 um2 a device for a few mV of offset, bulk on the tail for headroom
-xcmsensen foldn sense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcmref1 vss vref cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcmref2 vss vref cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmsensep foldp sense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 32 um2 a device, bulk on the tail for headroom
+xcmsensen foldn sense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcmref1 vss vref cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcmref2 vss vref cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * power-down clamps
 xofftail ib_tail pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small switch, leakage only
