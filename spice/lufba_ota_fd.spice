@@ -49,8 +49,8 @@ xtopn_high2 outn ib_tail topn_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as
 
 * the sink reference is copied from the tail line, so that sources and sinks share one reference and the
 * common-mode loop takes up only this block's own mirror errors, not the 6% between two lines of the bias
-* block at fs_hot; eight units of 125 nA on each side, because the error of a two-unit reference lands on
-* every sink at once and moved the output common mode by 8.6 mV rms over the mismatch samples
+* block at fs_hot; eight units of 125 nA in the copy and in the diode, because the error of a two-unit
+* reference lands on every sink at once and moved the output common mode by 8.6 mV rms over the mismatch samples
 xsinkcopy_low1 sinkcopy_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkcopy_low2 sinkcopy_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinkcopy_low3 sinkcopy_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -84,8 +84,8 @@ xsinkref_high6 sinkref sinkref sinkref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 a
 xsinkref_high7 sinkref sinkref sinkref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkref_high8 sinkref sinkref sinkref_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* folding sinks, nine units a side for 1.125 uA: the input's 0.625, the output's 0.25 and the common-mode
-* pair's 0.25
+* folding sinks, eleven units a side for 1.375 uA: the input's 0.625, the output's 0.25 and the common-mode
+* pair's 0.5
 xsinkp_low1 sinkp_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkp_low2 sinkp_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkp_low3 sinkp_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -95,6 +95,8 @@ xsinkp_low6 sinkp_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 a
 xsinkp_low7 sinkp_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkp_low8 sinkp_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkp_low9 sinkp_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp_low10 sinkp_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp_low11 sinkp_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkp_high1 foldp sinkref sinkp_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkp_high2 foldp sinkref sinkp_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkp_high3 foldp sinkref sinkp_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -104,6 +106,8 @@ xsinkp_high6 foldp sinkref sinkp_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29
 xsinkp_high7 foldp sinkref sinkp_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkp_high8 foldp sinkref sinkp_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkp_high9 foldp sinkref sinkp_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp_high10 foldp sinkref sinkp_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkp_high11 foldp sinkref sinkp_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkn_low1 sinkn_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkn_low2 sinkn_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkn_low3 sinkn_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -113,6 +117,8 @@ xsinkn_low6 sinkn_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 a
 xsinkn_low7 sinkn_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkn_low8 sinkn_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkn_low9 sinkn_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn_low10 sinkn_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn_low11 sinkn_mid sinkref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkn_high1 foldn sinkref sinkn_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkn_high2 foldn sinkref sinkn_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkn_high3 foldn sinkref sinkn_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -122,6 +128,8 @@ xsinkn_high6 foldn sinkref sinkn_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29
 xsinkn_high7 foldn sinkref sinkn_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkn_high8 foldn sinkref sinkn_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsinkn_high9 foldn sinkref sinkn_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn_high10 foldn sinkref sinkn_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinkn_high11 foldn sinkref sinkn_mid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode gate bias from ib_casc, two diodes in parallel so each keeps the 125 nA density of one unit
 xcbias_diode1 ib_casc ib_casc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; narrow and long, holds the folding nodes near 0.3 V
@@ -145,7 +153,7 @@ xsensen2 sense outn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * the sense node to drift it
 xsensereset sense pdb vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum, leakage only while running
 
-* common-mode pair tail, eight units for 1 uA
+* common-mode pair tail, sixteen units for 2 uA
 xcmtail_low1 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmtail_low2 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmtail_low3 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -154,6 +162,14 @@ xcmtail_low5 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 
 xcmtail_low6 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmtail_low7 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmtail_low8 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtail_low9 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtail_low10 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtail_low11 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtail_low12 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtail_low13 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtail_low14 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtail_low15 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtail_low16 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmtail_high1 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmtail_high2 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmtail_high3 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -162,10 +178,18 @@ xcmtail_high5 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0
 xcmtail_high6 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmtail_high7 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmtail_high8 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtail_high9 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtail_high10 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtail_high11 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtail_high12 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtail_high13 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtail_high14 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtail_high15 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtail_high16 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * common-mode pair: the sense half feeds both folding nodes alike and the reference half goes to vss, so a higher
-* output common mode turns the sense half down and the cascodes pull both outputs down; 1 uA keeps the pair
-* within a few mV of balance while it takes up the mirrors' errors
+* output common mode turns the sense half down and the cascodes pull both outputs down; 2 uA keeps the pair
+* within a few mV of balance while it takes up the mirrors' errors, 4.4 mV rms over the mismatch samples at fs_hot
 xcmsensep foldp sense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 32 um2 a device, bulk on the tail for headroom
 xcmsensen foldn sense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcmref1 vss vref cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
