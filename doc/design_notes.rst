@@ -759,3 +759,48 @@ The first ``make gmin`` after the 85 C rows recorded the code 0 corner at tt as 
 of the ac bench's 85 C run at that corner, because the record took the last line of the run that named
 the bench and the corner. It now leaves out lines with a temperature of their own, and records
 0.29596 Hz, the figure of the ac row at tt.
+
+FD operating point set by the sense node's leakage
+--------------------------------------------------
+
+The first lufba_ota_fd sensed the output common mode through capacitors alone, with a minimum reset
+switch in a well on vdd. At the operating point of the FD ac bench at tt the sense node sat at 1.48 V
+and both outputs at 0.12 V, and the midband gain was 2.5 V/V. A node with no dc path takes its level
+from whatever leaks into it, here the reset switch's junction and gmin, so the operating point is the
+state after an unbounded time, not the one that power-down leaves. The reset switch's well is now on
+vref, which leaves no biased junction on the sense node, and every bench that starts running from its
+operating point holds the sense node with 1 Tohm from each output, which gives it the state of empty
+sense capacitors and averages the outputs as the capacitors do. The benches that start in power-down
+need no hold.
+
+Diode-connected pairs as the sense node's dc path
+-------------------------------------------------
+
+A back-to-back pair of diode-connected PMOS from each output to the sense node, well on the pair's
+midpoint, was tried as the sense node's dc path. With pfet_01v8_lvt of 0.42/4 um the FD ac bench did
+not converge at ss_cold (gmin and source stepping failed) and, with a nodeset, left the outputs 13 mV
+below vref. At 1/1 um it converged at every corner, but its zero-bias conductance, 7e-13 S at ss_cold,
+is 5.7e-8 S at fs_hot (one device, scratch deck), which loaded the outputs and took the code 0 gain to
+19.67 dB there. Regular-threshold pairs of 0.42/1 um (3e-14 to 1.9e-12 S) stopped the operating point
+converging at tt and ss_cold. The sense has no dc path now (previous note).
+
+FD output common mode 72 mV low at fs_hot
+------------------------------------------
+
+With its sinks mirrored from ib_casc and its sources and tail from ib_tail, the FD OTA put both outputs
+72 mV under vref at fs_hot, while tt was within 3 mV (operating point of the FD ac bench). The bias
+block's sourced lines read about 6% high at fs_hot, the sinks took that much more, and a common-mode
+pair of 0.5 uA could not take it up within its linear range. The sink reference is now copied from the
+tail line inside the OTA, so that sinks and sources share one reference, and ib_casc only biases the
+cascodes.
+
+FD output common mode spread by the sink reference's mismatch
+-------------------------------------------------------------
+
+Over 24 mismatch samples at tt the output common mode at rest spread 8.6 mV rms, with a two-unit sink
+reference and a common-mode pair of 1 uA with 8 um2 devices (operating-point bench on a scratch copy,
+``signoff sim ... --samples 24``). The reference's error lands on every sink at once and the pair must
+take it up. Eight units in the reference's copy and in its diode gave 4.7 mV rms, and pair devices of
+32 um2 4.1 mV rms at tt, but 5.0 mV rms at fs_hot with a mean of 6.3 mV, 21.2 mV at three sigma. A
+common-mode pair of 2 uA, with the sinks raised by its share, gives 4.4 mV rms and 16.8 mV at three
+sigma at fs_hot.
