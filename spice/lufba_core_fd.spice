@@ -2,16 +2,16 @@
 
 * ampp and ampn are the OTA outputs, brought out apart from voutp and voutn so that a bench can open both loops
 * there; the next level joins them
-XOTA xp xn ampp ampn vref ib_tail ib_casc pd vdd vss lufba_ota_fd
-XNET vinp vinn vref voutp voutn xn xp icode_p icode_n ifix_p ifix_n fs fsb pd pdb vdd vss lufba_network_fd
+XOTA xp xn ampp ampn sense vref ib_tail ib_casc pd vdd vss lufba_ota_fd
+XNET vinp vinn vref voutp voutn xn xp sense icode_p icode_n ifix_p ifix_n fs fsb pd pdb vdd vss lufba_network_fd
 .ends lufba_core_fd
 
-.subckt lufba_network_fd vinp vinn vref voutp voutn xn xp icode_p icode_n ifix_p ifix_n fs fsb pd pdb vdd vss
+.subckt lufba_network_fd vinp vinn vref voutp voutn xn xp sense icode_p icode_n ifix_p ifix_n fs fsb pd pdb vdd vss
 
 * xn closes to voutp and xp to voutn, so voutp - voutn = -(c1/c2)(vinp - vinn)
 XPRP xn voutp icode_p ifix_p pd vdd vss lufba_pr
 XPRN xp voutn icode_n ifix_n pd vdd vss lufba_pr
-XSW xn xp voutp voutn vref fs fsb pd pdb vdd vss lufba_fsw_fd
+XSW xn xp voutp voutn sense vref fs fsb pd pdb vdd vss lufba_fsw_fd
 
 * c1 on each side, 20 units of 0.5 pf, top plates on the inputs
 XC1PA xn vinp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
@@ -60,5 +60,14 @@ XC2PA xn voutp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 XC2PB xn voutp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 XC2NA xp voutn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 XC2NB xp voutn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+
+* common-mode sense, 2 units a side from each output to the sense node, top plates on the sense node; capacitive,
+* so that it neither loads the outputs nor puts a dc path on them, since a gate-input sense has no headroom at
+* 0.3 V a side at ss_cold, a linear resistive one would load the outputs, and the conductance of a
+* diode-connected pair from each output spans five decades over the corners
+XCSPA sense voutp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XCSPB sense voutp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XCSNA sense voutn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XCSNB sense voutn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 .ends lufba_network_fd

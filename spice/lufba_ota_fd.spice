@@ -1,7 +1,7 @@
-.subckt lufba_ota_fd inp inn outp outn vref ib_tail ib_casc pd vdd vss
+.subckt lufba_ota_fd inp inn outp outn sense vref ib_tail ib_casc pd vdd vss
 
 * power-down inverter
-xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives two switch gates
+xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives one switch gate
 xinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tail reference diode, two units of 125 nA
@@ -140,19 +140,6 @@ xcbias_diode2 ib_casc ib_casc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.14
 xcascp outp ib_casc foldp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weakly inverted for a low gate-source drop, long for intrinsic gain
 xcascn outn ib_casc foldn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* common-mode sense, capacitive, so that it neither loads the outputs nor puts a dc path on them; a gate-input
-* sense has no headroom at 0.3 V a side at ss_cold, a linear resistive one would load the outputs, and the
-* conductance of a diode-connected pair from each output spans five decades over the corners
-xsensep1 sense outp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 ; 1 pF a side swamps the pair's gates on the sense node
-xsensep2 sense outp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xsensen1 sense outn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xsensen2 sense outn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-
-* the sense node has no dc path while running: power-down sets it to vref while the switches hold both outputs
-* there, so every window starts with the sense capacitors empty; the well on vref leaves no biased junction on
-* the sense node to drift it
-xsensereset sense pdb vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum, leakage only while running
-
 * common-mode pair tail, sixteen units for 2 uA
 xcmtail_low1 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmtail_low2 cmtail_mid ib_tail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -189,11 +176,11 @@ xcmtail_high16 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=
 
 * common-mode pair: the sense half feeds both folding nodes alike and the reference half goes to vss, so a higher
 * output common mode turns the sense half down and the cascodes pull both outputs down; 2 uA keeps the pair
-* within a few mV of balance while it takes up the mirrors' errors, 4.4 mV rms over the mismatch samples at fs_hot
-xcmsensep foldp sense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 32 um2 a device, bulk on the tail for headroom
-xcmsensen foldn sense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcmref1 vss vref cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcmref2 vss vref cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* within a few mV of balance while it takes up the mirrors' errors, 2.9 mV rms over the mismatch samples at fs_hot
+xcmsensep foldp sense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 32 um2 a device, wide for a low gate-source drop at ss_cold, bulk on the tail for headroom
+xcmsensen foldn sense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcmref1 vss vref cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcmref2 vss vref cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * power-down clamps
 xofftail ib_tail pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small switch, leakage only

@@ -10,8 +10,8 @@ Vsignaln elsourcen elbasen dc 0 ac 0.5 180
 * the common-mode sense node has no dc path while running, and power-down leaves its capacitors empty; these
 * 1 tohm resistors from both outputs give the operating point that state, and average the outputs as the
 * capacitors do, so they change no response above a few mHz
-Rholdp voutp x1.xcore.xota.sense 1e12 noisy=0
-Rholdn voutn x1.xcore.xota.sense 1e12 noisy=0
+Rholdp voutp x1.xcore.sense 1e12 noisy=0
+Rholdn voutn x1.xcore.sense 1e12 noisy=0
 
 * running, switches open
 Vpd pdsource 0 0
@@ -23,7 +23,7 @@ Rfs fssource fs 1k
 
 .control
 set num_threads=1
-save voutp voutn vref x1.xcore.xota.sense
+save voutp voutn vref x1.xcore.sense
 op
 let cm_mv = ((v(voutp) + v(voutn))/2 - v(vref)) * 1e3
 print cm_mv

@@ -1,0 +1,65 @@
+lufba_fd differential loop gain by Tian's method at the OTA outputs, with 2 pF on each output, phase margin
+.param code=0 offset=0.3 cmoffset=0.3
+.param vprobe=0 iprobe=0
+.include benches/fd/fixture.spice
+Vsignalp elsourcep elbasep 0
+Vsignaln elsourcen elbasen 0
+
+* the blocks of lufba_fd with both loops opened between the core's OTA outputs and the outputs
+XBIAS ibias pd ib_tail ib_casc iunit ifix_p ifix_n vdd vss lufba_bias
+XDAC iunit code0 code1 code2 code3 pd icode_p icode_n vdd vss lufba_idac
+XCORE vinp vinn vref voutp voutn ampp ampn ib_tail ib_casc icode_p icode_n ifix_p ifix_n fs fsb pd pdb vdd vss lufba_core_fd
+Cloadp voutp vss 2p
+Cloadn voutn vss 2p
+
+* probes in differential mode
+Vloopp voutp ampp dc 0 ac {vprobe}
+Vloopn voutn ampn dc 0 ac {vprobe} 180
+Iloopp 0 voutp dc 0 ac {iprobe}
+Iloopn 0 voutn dc 0 ac {iprobe} 180
+
+* the common-mode sense node has no dc path while running, and power-down leaves its capacitors empty; these
+* 1 tohm resistors give the operating point that state, and average the outputs as the capacitors do, so they
+* change no response above a few mHz
+Rholdp voutp xcore.sense 1e12 noisy=0
+Rholdn voutn xcore.sense 1e12 noisy=0
+
+* running, switches open
+Vpd pdsource 0 0
+Rpd pdsource pd 1k
+Vpdb pdbsource 0 {vdd}
+Rpdb pdbsource pdb 1k
+Vfs fssource 0 0
+Rfs fssource fs 1k
+Vfsb fsbsource 0 {vdd}
+Rfsb fsbsource fsb 1k
+
+.option reltol=1e-5 abstol=1e-16
+
+* half the difference of each pair is the differential loop's own voltage and current at unit drive
+.control
+set num_threads=1
+save voutp voutn vloopp#branch vloopn#branch
+alterparam vprobe=1
+reset
+ac dec 20 1 100Meg
+set voltage_run = $curplot
+alterparam vprobe=0
+alterparam iprobe=1
+reset
+ac dec 20 1 100Meg
+let v1 = ({$voltage_run}.v(voutp) - {$voltage_run}.v(voutn)) / 2
+let i1 = ({$voltage_run}.i(vloopp) - {$voltage_run}.i(vloopn)) / 2
+let v2 = (v(voutp) - v(voutn)) / 2
+let i2 = (i(vloopp) - i(vloopn)) / 2
+let loop = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
+let loop_mag = mag(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac loop_db find vdb(loop) at=10
+meas ac crossover_hz when loop_mag=1
+meas ac phase_crossover find loop_deg when loop_mag=1
+let pm_deg = 180 + phase_crossover
+print pm_deg
+wrdata loop.txt loop_mag loop_deg
+.endc
+.end
