@@ -6,20 +6,14 @@
 xs1p xn fsb outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum width for the least junction on the input
 xs2p xp fsb outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
-* s3 holds both outputs at vref in power-down and through the fast settle, so that the common-mode loop is
-* released only once the OTA is biased; a gate pair on fs and one on pd, so that either holds them
+* s3 holds both outputs at vref in power-down
 xs3pn outp pd ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xs3pp outp pdb ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xs3nn outn pd ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xs3np outn pdb ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xs3fpn outp fs ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xs3fpp outp fsb ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xs3fnn outn fs ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-xs3fnp outn fsb ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
-* s4 sets the common-mode sense node to vref with the outputs, so every window starts with the sense capacitors
-* empty; released with s1 to s3, when the common-mode pair's tail has its running level, since the pair's
-* gate-source capacitance would otherwise share the tail's start-up step onto the sense node
-xs4p sense fsb ref ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum, its well on vref leaves no biased junction on the sense node
+* s4 sets the common-mode sense node to vref in power-down while s3 holds the outputs there, so every window
+* starts with the sense capacitors empty
+xs4p sense pdb ref ref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum, its well on vref leaves no biased junction on the sense node
 
 .ends lufba_fsw_fd

@@ -176,11 +176,13 @@ xcmtail_high16 cmtail ib_tail cmtail_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=
 
 * common-mode pair: the sense half feeds both folding nodes alike and the reference half goes to vss, so a higher
 * output common mode turns the sense half down and the cascodes pull both outputs down; 2 uA keeps the pair
-* within a few mV of balance while it takes up the mirrors' errors, 2.9 mV rms over the mismatch samples at fs_hot
-xcmsensep foldp sense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 32 um2 a device, wide for a low gate-source drop at ss_cold, bulk on the tail for headroom
-xcmsensen foldn sense cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcmref1 vss vref cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcmref2 vss vref cmtail cmtail sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* within a few mV of balance while it takes up the mirrors' errors
+* the pair's well is on vdd, not on its tail: the tail rises about 0.6 V when power-down ends, and a well that
+* follows it couples that step through the gates onto the sense node, 33 to 49 mV at the outputs
+xcmsensep foldp sense cmtail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 32 um2 a device, wide for a low gate-source drop at ss_cold
+xcmsensen foldn sense cmtail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcmref1 vss vref cmtail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcmref2 vss vref cmtail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * power-down clamps
 xofftail ib_tail pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small switch, leakage only

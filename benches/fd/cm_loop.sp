@@ -1,5 +1,6 @@
 lufba_fd common-mode loop gain by Tian's method at the OTA outputs, with 2 pF on each output, phase margin
 .param code=0 offset=0.3 cmoffset=0.3
+.param fsclosed=0
 .include benches/fd/fixture.spice
 Vsignalp elsourcep elbasep 0
 Vsignaln elsourcen elbasen 0
@@ -12,7 +13,8 @@ Cloadp voutp vss 2p
 Cloadn voutn vss 2p
 
 * probes in common mode: equal drives at both openings have no difference, so on a symmetric circuit they leave
-* the differential loop at rest, and the half sums of the pairs see the common-mode loop alone
+* the differential loop at rest, also when closed switches make it unity-gain, and the half sums of the pairs
+* see the common-mode loop alone
 Vloopp voutp ampp dc 0 ac 0
 Vloopn voutn ampn dc 0 ac 0
 Iloopp 0 voutp dc 0 ac 0
@@ -24,15 +26,14 @@ Iloopn 0 voutn dc 0 ac 0
 Rholdp voutp xcore.sense 1e12 noisy=0
 Rholdn voutn xcore.sense 1e12 noisy=0
 
-* running with the fast-settle switches open; while they are closed, s3 holds both outputs and s4 the sense
-* node at vref, so the common-mode loop is open and has no margin to show
+* running, fast-settle switches open, or closed with fsclosed=1, where each output drives its c1 directly
 Vpd pdsource 0 0
 Rpd pdsource pd 1k
 Vpdb pdbsource 0 {vdd}
 Rpdb pdbsource pdb 1k
-Vfs fssource 0 0
+Vfs fssource 0 {fsclosed*vdd}
 Rfs fssource fs 1k
-Vfsb fsbsource 0 {vdd}
+Vfsb fsbsource 0 {(1 - fsclosed)*vdd}
 Rfsb fsbsource fsb 1k
 
 .option reltol=1e-5 abstol=1e-16
