@@ -804,3 +804,36 @@ take it up. Eight units in the reference's copy and in its diode gave 4.7 mV rms
 32 um2 4.1 mV rms at tt, but 5.0 mV rms at fs_hot with a mean of 6.3 mV, 21.2 mV at three sigma. A
 common-mode pair of 2 uA, with the sinks raised by its share, gives 4.4 mV rms and 16.8 mV at three
 sigma at fs_hot.
+
+FD output common mode 33 to 49 mV low after every release
+---------------------------------------------------------
+
+The cm bench, which starts in power-down and releases through the sequencer, put the output common mode
+33 to 49 mV below vref at every corner, while the operating point with the sense hold gave 2 to 4 mV
+(``signoff sim signoff/lufba_fd.toml cm``, schematic). The common-mode pair's tail rises about 0.6 V
+when power-down ends, after the sense node has been released, and with the pair's well on its tail the
+gates coupled that step onto the floating sense node. The pair had grown from 8 to 32 um2 a device, and
+with it the step. Holding the outputs and the sense node at vref through the fast settle as well cured
+the step, but it held the OTA's inputs at vref while its outputs were clamped, so the offset was no
+longer stored on C2 and would have come out as a step of about 11 times the offset at the end of the
+fast settle (review finding Z1). The pair's well is now on vdd, which leaves only the gates' own
+coupling, and the outputs and the sense node are held in power-down alone, as planned: the common mode
+after release is -2.0 mV at tt, -2.2 mV at ss_cold and -3.3 mV at fs_hot (cm bench, scratch copy).
+
+FD common-mode loop not crossed by the loop bench's opening
+------------------------------------------------------------
+
+With the sense capacitors inside lufba_ota_fd, on its outputs, the cm_loop bench's opening between the
+OTA outputs and voutp and voutn lay outside the common-mode loop, and Tian's method read a loop gain of
+-81 dB, the input pair's rejection. The sense capacitors are now part of the core's network, from voutp
+and voutn to the sense node, which is a port of the OTA, so both loops pass through the opening.
+
+FD supply rejection of 43 dB at ss_cold
+---------------------------------------
+
+Over 24 mismatch samples at ss_cold, code 15, the supply rejection fell to 43.1 dB, and the supply
+reached the output common mode at -18 dB (psrr bench). The common-mode pair's devices of 8/4 um ran in
+moderate inversion at 0.5 uA, so their tail sat at 1.472 V on a 1.62 V supply and the upper half of the
+tail source was in triode, passing the supply's signal. Devices of 16/2 um, the same area, lowered the
+tail to 1.394 V (supply bench, ss_cold), and the rejection's least sample rose to 65.8 dB with the supply
+at -45 dB on the common mode.
