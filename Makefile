@@ -1,8 +1,9 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF ?= signoff
 BENCHES := ac noise thd supply loop startup settle function
+FD_BENCHES := ac cm cm_loop loop noise thd supply settle function cmrr psrr
 
-.PHONY: all rtl layout flow seq sim test test-measure signoff pr-bench settle-mismatch settle-leak gmin thd-start crossings plots lock clean
+.PHONY: all rtl layout flow seq sim sim-fd settle-fd-mismatch test test-measure signoff pr-bench settle-mismatch settle-leak gmin thd-start crossings plots lock clean
 
 all: rtl layout
 
@@ -35,6 +36,15 @@ flow:
 # the whole amplifier at the typical corner, bench by bench
 sim: rtl layout
 	for bench in $(BENCHES); do $(SIGNOFF) sim signoff/lufba.toml $$bench --corner tt || exit 1; done
+
+# the fully differential amplifier at the typical corner, bench by bench, without mismatch samples
+sim-fd: rtl
+	for bench in $(FD_BENCHES); do $(SIGNOFF) sim signoff/lufba_fd.toml $$bench --corner tt --samples 0 || exit 1; done
+
+# the FD settle at codes 0 and 15 over 24 mismatch samples at tt, where the OTA's offset must stay stored on
+# C2 through the fast settle; longer than CI allows
+settle-fd-mismatch: rtl
+	$(SIGNOFF) sim -j 8 signoff/lufba_fd.toml settle --corner tt --samples 24 --at code=0,15
 
 test: rtl layout test-measure signoff
 

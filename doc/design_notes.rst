@@ -837,3 +837,19 @@ moderate inversion at 0.5 uA, so their tail sat at 1.472 V on a 1.62 V supply an
 tail source was in triode, passing the supply's signal. Devices of 16/2 um, the same area, lowered the
 tail to 1.394 V (supply bench, ss_cold), and the rejection's least sample rose to 65.8 dB with the supply
 at -45 dB on the common mode.
+
+FD supply on the sense node through the common-mode pair's well
+----------------------------------------------------------------
+
+With the common-mode pair's well moved from its tail to vdd (the release step above), the supply reached
+the output common mode at -26 dB at tt and -35 dB at ss_cold, against -65 dB before, because the gates'
+capacitance to the well couples vdd onto the floating sense node. Over 24 mismatch samples the signed
+supply-to-differential gain at code 15 spread 2.1e-3 rms in quadrature at tt, where the chains convert
+common mode most (``signoff run signoff/lufba_fd.toml``, rows psrr_inphase and psrr_quadrature). Two
+further forms were tried on scratch copies and not kept. A well fed from vdd through a minimum PMOS held
+off, which filters the supply below a hertz, gave -68 dB from the supply to the common mode and
+61.8 dB at least over 24 samples at tt and code 15, but the well then follows the tail's start-up step
+and relaxes afterwards, so the common mode drifted by -7.6 mV over 30 ms at ss_cold (cm bench). An NMOS
+pair on the substrate, taking its correction from the midpoints of the output sources' self-cascodes,
+left the common mode 13 to 17 mV above vref after release at tt, ss_cold and fs_hot (cm bench). The
+pair stays on a well on vdd, and the supply rejection rows are in the pending list.

@@ -11,7 +11,9 @@ read from the specification, the plan and that description alone.
 
 Rows V1 to V15 come from a review of the signed-off amplifier with runs of its own, and rows W2 to W5
 from a review of the revised plan for the inputs' junction leakage, read from the specification and that
-plan alone. Row W1 of that review concerns the fully differential version, which is not built.
+plan alone. Row W1 of that review concerns the fully differential version, and its table is in the
+section on that version with W6 and Y1, which gate the same rows, and the findings of a review of the
+version as built.
 
 Figures name the run that made them. Rows R1 to D7 keep the figures of the runs that closed them, on
 the first chain of 64 units a side, and the present chain's figures are those of rows V1 onward, the
@@ -502,3 +504,92 @@ schematic.
      - 0.249 / 0.046
      - 0.036 / 0.004
      - 0.527 / 0.268
+
+
+Fully differential version
+--------------------------
+
+The rows below cover the fully differential version (signoff/lufba_fd.toml, schematic). W1, W6 and Y1
+come from the reviews of the plan. Z1 comes from a review of the plan as built, read by one reviewer
+from the specification, the plan's section on this version and a description of the built design's
+departures from it (the capacitive common-mode sense with no dc path, the sense reset, the sink
+reference copied inside the OTA and no third bias line), by hand calculation. F1 to F3 were found while
+the benches were built. Figures are from ``signoff run signoff/lufba_fd.toml`` on the schematic unless a
+row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - high
+     - CMRR at 50 Hz is set by the chains' mismatch, so a mismatch-free CMRR bench cannot fail, and at
+       code 15 the chains leave 30 to 46 dB.
+     - The CMRR rows run on 24 fixed seeds at code 0, with one electrode's 51 kOhm parallel 47 nF
+       unbalanced; code 15 is printed and not gated.
+     - Rows cmrr_inphase and cmrr_quadrature at tt and fs_hot; the stretch row cmrr_code15, 18.4 to
+       53.8 dB over the samples.
+   * - W6
+     - high
+     - CMRR in dB is the logarithm of a magnitude that passes through zero, so mean minus three sigma
+       reads 13.9 dB under the three-sigma point.
+     - The bench prints the conversion as two signed parts, in phase and in quadrature with the input,
+       and each is gated at three sigma about its mean within plus and minus 0.0007. The dB value is
+       printed. The supply rejection is gated the same way.
+     - Rows cmrr_inphase, cmrr_quadrature, psrr_inphase and psrr_quadrature, all missed and in the
+       pending list with their figures.
+   * - Y1
+     - high
+     - The chain is an RC line at 50 Hz, so its admittance mismatch, not G alone, sets the conversion,
+       about 1.2e-3 at three sigma with the present chain.
+     - Both signed parts gated (W6), and the admittance bench pr_admittance, which drives one chain and
+       a second one on the DAC's other output with their far ends at ac ground, at 50 Hz, code 0.
+     - pr_admittance at fs_hot over 24 samples: the chains' susceptance difference spreads 0.278 of G
+       (stretch row pr_admittance_spread), and 0.481 at tt (``signoff sim signoff/lufba_fd.toml
+       pr_admittance --corner tt --samples 24``). The conversion's three-sigma figures are 8.7e-4 in
+       phase at fs_hot and -7.4e-4 in quadrature at tt (rows above).
+   * - Z1
+     - high
+     - With S3 holding both outputs at vref through the fast settle as well, the OTA's inputs sat at
+       vref while its outputs were clamped, so its offset was not stored on C2. At the end of the fast
+       settle the differential output would step by (C1 + C2 + Cin)/C2 times the offset, 36 mV for a
+       three-sigma offset of 3.2 mV, and settle would fail on 2 to 7% of channels.
+     - S3 and S4 act in power-down alone, as planned, so the OTA is in unity feedback through the fast
+       settle. The release step that had led to the change is removed at its cause: the common-mode
+       pair's well is on vdd, not on its tail (Design notes).
+     - Rows settle and settle_final at every corner, and ``make settle-fd-mismatch`` (codes 0 and 15,
+       24 samples at tt, recorded in the section on its run below). Row cm_phase_margin in both switch
+       states.
+   * - F1
+     - medium
+     - The plan says ngspice draws no MIM mismatch, but the kit's combined models that sign-off loads
+       give every cap_mim_m3_1 unit its own seeded area error (sw_mm_cmim, 0.47%·um, about 3e-4 for a
+       unit of 15.6 um), so a bench that added a ratio error of its own would count it twice.
+     - The cmrr bench adds none and takes the array's ratio error from the kit's draw in each sample.
+       The kit's sky130_fd_pr__cap_mim_m3_1 model file carries a figure six times larger, which the
+       sign-off models do not load.
+     - Rows cmrr_inphase and cmrr_quadrature; without mismatch the bench gives 97.5 to 99.6 dB, the
+       unbalanced electrode alone.
+   * - F2
+     - medium
+     - The conversion's main axis lies near -25 degrees, not -47, and its in-phase part is the larger:
+       over 24 samples the chains' susceptance difference spreads 0.48 of G at tt against 0.33 for the
+       conductance difference. The OTA's common-mode pair, which feeds both folding nodes, adds about
+       1.5e-4 in phase of its own.
+     - Both parts are gated (W6), so neither can pass alone.
+     - pr_admittance and the cmrr rows; the OTA's own part with both chains replaced by equal ideal
+       resistors (scratch deck, fs_hot, six samples, with the pair's well on its tail).
+   * - F3
+     - low
+     - The rule that places the CMRR rows at the corner where code 0 is highest does not pick the
+       corner with least margin: ff_hot and ss_cold read 1.10e-3 and 1.07e-3 in phase against 1.11e-3 at
+       fs_hot, within the samples' spread of one another.
+     - The rows stay at tt and fs_hot as the review set them, and the other corners were run once.
+     - ``signoff sim`` of the cmrr bench at ss_cold, ss_hot and ff_hot with 24 samples, before the
+       common-mode pair's last change: in phase 1.07e-3, 8.5e-4 and 1.10e-3, quadrature -7.3e-4,
+       5.8e-4 and 6.8e-4 at three sigma.
