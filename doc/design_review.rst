@@ -563,7 +563,7 @@ row names another run.
        settle. The release step that had led to the change is removed at its cause: the common-mode
        pair's well is on vdd, not on its tail (Design notes).
      - Rows settle and settle_final at every corner, and ``make settle-fd-mismatch`` (codes 0 and 15,
-       24 samples at tt, recorded in the section on its run below). Row cm_phase_margin in both switch
+       24 samples at tt, recorded in the section FD settle over mismatch samples). Row cm_phase_margin in both switch
        states.
    * - F1
      - medium
@@ -593,3 +593,13 @@ row names another run.
      - ``signoff sim`` of the cmrr bench at ss_cold, ss_hot and ff_hot with 24 samples, before the
        common-mode pair's last change: in phase 1.07e-3, 8.5e-4 and 1.10e-3, quadrature -7.3e-4,
        5.8e-4 and 6.8e-4 at three sigma.
+
+FD settle over mismatch samples
+-------------------------------
+
+``make settle-fd-mismatch`` runs the FD settle bench at tt, codes 0 and 15, 300 mV of differential and
+300 mV of common-mode offset, over the 24 fixed seeds. No sample leaves the 20 mV band after enable
+(settle_ms is 0 in all 48 runs), and the differential output 200 ms after enable lies within -5.12 to
+5.29 mV at code 0 and -5.06 to 5.38 mV at code 15 (sigma 2.5 mV), which is the OTA's offset stored on C2
+and carried through at unity gain. The run took about 14 minutes on six cores (schematic, commit
+ad175c7 of the circuit).

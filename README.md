@@ -150,6 +150,77 @@ its outputs reach the amplifier through sky130_fd_sc_hd__buf_2 cells in transist
 of corner frequency, THD, tone gain, settling and start-up are Tcl procedures under measure/, tested by
 tests/measure/run.tcl.
 
+## Fully differential version
+
+A multi-channel front end takes LUFBA in a fully differential form, built beside the single-ended
+amplifier from the same pseudo-resistor, bias block and DAC. Each side has the single-ended network: C1
+from its electrode into one OTA input, C2 and a pseudo-resistor from that input to the opposite output,
+and a fast-settle switch across C2. The feedback from xn closes to voutp and that from xp to voutn, so
+voutp − voutn = −(C1/C2)(vinp − vinn). The 44 MIM units are C1 and C2 of both sides.
+
+```
+                 C1 10p                                 C2 1p
+ vinp ──electrode──||──┬── xn ──────────────────────────||──────────┐
+                       │   ├──[lufba_pr, 8 segments]──────────────────┤
+                       │   ├──────────[S1]────────────────────────────┤
+                       └──(−)                                         │
+                           lufba_ota_fd ── outp ──────────────────────┴── voutp ── 2 pF
+                       ┌──(+)          ── outn ──────────────────────┬── voutn ── 2 pF
+                       │   ├──────────[S2]────────────────────────────┤
+                       │   ├──[lufba_pr, 8 segments]──────────────────┤
+ vinn ──electrode──||──┴── xp ──────────────────────────||──────────┘
+                 C1 10p                                 C2 1p
+ voutp ──||── sense ──||── voutn   (1 pF a side, S4 to vref in power-down) ─> common-mode pair in lufba_ota_fd
+ S3: voutp and voutn to vref in power-down; bias, DAC (one output to each chain), inverters and sequencer as above
+```
+
+The OTA is the single-ended folded cascode with two outputs, each with its own dominant pole on its
+2 pF load, and a continuous-time common-mode loop. The outputs' common mode is sensed by two MIM units
+from each output to a sense node, which neither loads the outputs nor puts a dc path on them. A
+low-threshold PMOS pair compares the sense node with vref and feeds both folding nodes alike. The sense
+node has no dc path while the amplifier runs: S4 sets it to vref in power-down, while S3 holds both
+outputs there, so every window starts with the sense capacitors empty. The sinks' reference is copied
+inside the OTA from its tail reference, so that the loop corrects only the OTA's own mirror errors, and
+ib_casc biases the cascodes alone.
+
+| Port | Kind | Notes |
+|---|---|---|
+| vinp, vinn | analog inputs | electrodes, vref plus up to 300 mV of differential and 300 mV of common-mode offset |
+| vref | analog input | vdd/2, from the chip's reference buffer; the common-mode loop holds (voutp + voutn)/2 there |
+| voutp, voutn | analog outputs | each drives 2 pF of the next ADC's sampler |
+| ibias, pd, fs, code0 to code3, vdd, vss | | as for the single-ended amplifier |
+
+| File | Subcircuit | Contents |
+|---|---|---|
+| spice/lufba_ota_fd.spice | lufba_ota_fd | folded cascode with two outputs, its own sink reference, and the common-mode pair with its 2 uA tail |
+| spice/lufba_fsw_fd.spice | lufba_fsw_fd | S1 and S2 as low-threshold PMOS, S3 as transmission gates on both outputs, S4 on the sense node |
+| spice/lufba_core_fd.spice | lufba_core_fd | the FD OTA, two lufba_pr, the switches, 44 MIM units as C1 and C2 and 4 as the sense capacitors |
+| spice/lufba_fd.spice | lufba_fd | FD core, lufba_bias, lufba_idac and the input inverters |
+
+The benches under benches/fd drive the two electrodes, each 51 kOhm parallel 47 nF, with 300 mV of
+differential and 300 mV of common-mode offset, and load each output with 2 pF. They read the output
+differentially with the measurements of the single-ended benches. Benches that start running from
+their operating point hold the sense node with 1 Tohm from each output, which gives the operating point
+the state that power-down leaves, and the others start in power-down. The CMRR and supply rejection at
+50 Hz are gated as signed ratios, the common-mode or supply gain to the differential output over the
+differential gain, in phase and in quadrature with the input, each at three sigma over 24 fixed seeds
+within plus and minus 0.0007 (60 dB for the magnitude). The kit's models draw every MIM unit's area in
+a mismatch sample, so the array's ratio error is the kit's own.
+
+Every figure below is from `signoff run signoff/lufba_fd.toml` (kind models, schematic, FD_RUN).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot |
+|---|---|---|---|---|---|---|
+FD_TABLE
+
+The rows of the FD version's own, from the same run:
+
+| Row | Limit | Figure |
+|---|---|---|
+FD_OWN
+
+Not met, and in `signoff/pending` with their attempts: FD_PENDING
+
 ## Use
 
 The main job simulates the whole amplifier at the typical corner, bench by bench, and prints its figures:
