@@ -853,3 +853,37 @@ and relaxes afterwards, so the common mode drifted by -7.6 mV over 30 ms at ss_c
 pair on the substrate, taking its correction from the midpoints of the output sources' self-cascodes,
 left the common mode 13 to 17 mV above vref after release at tt, ss_cold and fs_hot (cm bench). The
 pair stays on a well on vdd, and the supply rejection rows are in the pending list.
+
+FD common-mode and supply rejection over the mismatch samples
+-------------------------------------------------------------
+
+The signed common-mode-to-differential gain at 50 Hz, code 0, reached 8.7e-4 in phase at fs_hot and
+-7.4e-4 in quadrature at tt at three sigma over 24 seeds, and the supply-to-differential gain 1.15e-3
+in phase at tt, against 7e-4 for each part (``signoff run signoff/lufba_fd.toml``, schematic). The two
+chains' 50 Hz admittance differs by 0.28 of G in susceptance at fs_hot and 0.48 at tt (sigma over the
+seeds, pr_admittance), and that difference turns the inputs' common mode, and the supply that reaches
+the chains' inner nodes through their wells, into a differential signal. Three attempts were run on
+scratch copies at code 0, each over the same 24 seeds, and none is kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - CMRR in phase / quadrature, three sigma
+     - PSRR in phase / quadrature, three sigma
+     - Why it is not kept
+   * - Common-mode pair of 32/4 um devices, four times the area
+     - 8.9e-4 at fs_hot / -7.4e-4 at tt
+     - 1.22e-3 / 9.5e-4 at tt
+     - Every sample moves by about 3e-5, so the pair is not the source.
+   * - Each chain's code sink reference and its copy as eight branches of four series units
+     - 8.7e-4 at tt / 6.2e-4 at tt
+     - 1.14e-3 / 6.9e-4 at tt
+     - The in-phase parts still miss, and code 0 rises by 46% at tt.
+   * - C1 and C2 doubled, 40 and 4 units a side
+     - 4.5e-4 at fs_hot / -3.9e-4 at tt
+     - 5.6e-4 / 4.6e-4 at tt
+     - Every part is met, halved sample by sample, but the array doubles to 88 units and both
+       corners halve (code 15 at 54.5 Hz at ss_hot), a change of the plan's array that is not made here.
+
+The rows stay open in the pending list with these figures.
