@@ -563,8 +563,9 @@ row names another run.
        settle. The release step that had led to the change is removed at its cause: the common-mode
        pair's well is on vdd, not on its tail (Design notes).
      - Rows settle and settle_final at every corner, and ``make settle-fd-mismatch`` (codes 0 and 15,
-       24 samples at tt, recorded in the section FD settle over mismatch samples). Row cm_phase_margin in both switch
-       states.
+       24 samples at tt, recorded in the section FD settle over mismatch samples). Row
+       cm_phase_margin in both switch states. The well on vdd costs supply rejection (Design notes,
+       and the pending list).
    * - F1
      - medium
      - The plan says ngspice draws no MIM mismatch, but the kit's combined models that sign-off loads

@@ -229,8 +229,9 @@ The main job simulates the whole amplifier at the typical corner, bench by bench
 
 The tests build the sequencer and the core layout, run the measurement tests and run `signoff run` on
 every configuration in signoff/: lufba.toml (kind models, every row of the specification, with the core
-simulated from its extraction) and lufba_core.toml (kind analog, DRC, LVS and extraction of the drawn
-core and one row on its own block bench):
+simulated from its extraction), lufba_core.toml (kind analog, DRC, LVS and extraction of the drawn
+core and one row on its own block bench) and lufba_fd.toml (kind models, the fully differential
+version's rows at the same five corners, schematic):
 
     make test
 
@@ -243,8 +244,10 @@ block bench at tt, ss_cold and ff_hot), `make settle-mismatch` (settle at code 0
 samples at tt), `make gmin` (the leakage benches at ss_hot with gmin lowered from 1e-17 to 1e-18 and
 1e-19 S, and the code 0 corner at tt from 1e-15 to 1e-16 S), `make settle-leak` (the
 leakage-difference settle case at ff_hot and fs_hot), `make thd-start` (the thd bench from its settled
-start and from the earlier one, with and without klu) and `make crossings` (each block's shortest bench and the ac bench at the seven corner
-crossings, recorded in Corner crossings).
+start and from the earlier one, with and without klu), `make crossings` (each block's shortest bench and the ac bench at the seven corner
+crossings, recorded in Corner crossings), `make sim-fd` (the FD benches at tt without mismatch samples)
+and `make settle-fd-mismatch` (the FD settle at codes 0 and 15 over 24 mismatch samples at tt, recorded
+in Design review).
 
 The project needs `signoff`, the sign-off command of this machine, with ngspice 45 (with d_cosim),
 Icarus Verilog 13, Tcl 8.6, Magic, OpenROAD, Yosys, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`
