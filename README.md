@@ -207,19 +207,54 @@ differential gain, in phase and in quadrature with the input, each at three sigm
 within plus and minus 0.0007 (60 dB for the magnitude). The kit's models draw every MIM unit's area in
 a mismatch sample, so the array's ratio error is the kit's own.
 
-Every figure below is from `signoff run signoff/lufba_fd.toml` (kind models, schematic, FD_RUN).
+Every figure below is from `signoff run signoff/lufba_fd.toml` (kind models, schematic), run by `make test` in `.ci/run` on a clean clone of commit ba4f9f2.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | fs_hot |
 |---|---|---|---|---|---|---|
-FD_TABLE
+| Function, gain of a 5 mV 200 Hz differential tone after enable (dB) | 19.5 to 20.5 | 19.95 | 19.95 | 19.95 | 19.94 | 19.94 |
+| Midband gain, code 0 (dB) | 19.5 to 20.5 | 20.15 | 20.14 | 20.13 | 20.16 | 20.15 |
+| Midband gain, code 15 (dB) | 19.5 to 20.5 | 20.17 | 20.16 | 20.16 | 20.20 | 20.20 |
+| Low-pass corner, code 0 (kHz) | 10 or more | 46.1 | 46.1 | 39.3 | 43.8 | 42.7 |
+| High-pass corner, code 0 (Hz) | 2 or less | 0.30 | 0.24 | 0.26 | 0.41 | 0.55 |
+| High-pass corner, code 15 (Hz) | 10 or more | 135.7 | 118.6 | 110.0 | 157.4 | 172.6 |
+| THD, 30 mV differential peak at 10 Hz, code 0 (%) | 1 or less | 0.020 | 0.018 | 0.016 | 0.025 | 0.041 |
+| Input noise, 1 Hz to 10 kHz, code 0, with the junction shot noise and each resistor device's 4kT·gds (uVrms) | 20 or less | 15.1 | 14.2 | 16.6 | 17.3 | 17.9 |
+| Settling after enable, codes 0 and 15, offsets of +/-300 mV (ms) | 2 or less | 0 | 0 | 0 | 0 | 0 |
+| Differential output 200 ms after enable, worst case (mV) | within 50 | 0.15 | 0.28 | 0.00 | 0.00 | 0.00 |
+| Phase margin, differential loop (deg) | 60 or more | 90.0 | 90.0 | 90.0 | 90.0 | 90.0 |
+| Supply current, code 15 (uA) | 8 or less | 5.84 | | | | |
+| Output common mode against vref after release, at rest (mV) | within 20 | -1.97 | -2.25 | -2.50 | -3.09 | -3.26 |
+| Output common mode at 0.3 V a side, largest (mV) | within 20 | 1.96 | 2.25 | 2.50 | 3.09 | 3.26 |
+| Common-mode phase margin, switches open / closed (deg) | 60 or more | 88.7 / 99.5 | 89.7 / 127.8 | 88.7 / 111.1 | 88.5 / 94.4 | 88.7 / 94.5 |
 
 The rows of the FD version's own, from the same run:
 
 | Row | Limit | Figure |
 |---|---|---|
-FD_OWN
+| Noise without the resistor devices' 4kT·gds / with a lumped 4kT·G a chain, worst corner (uVrms) | printed | 16.7 / 17.7 (fs_hot) |
+| High-pass corner, code 0, mean plus three sigma of 24 seeds, fs_hot (Hz) | 2 or less | 0.74 |
+| High-pass corner, code 15, mean minus three sigma of 24 seeds, ss_hot (Hz) | 10 or more | 80.4 |
+| Gain at code 15, three sigma of 24 seeds, fs_hot (dB) | 19.5 to 20.5 | 20.19 to 20.21 |
+| Output common mode at the operating point, three sigma of 24 seeds, fs_hot (mV) | within 20 | -7.8 to 9.3 |
+| Gain / low-pass corner / code 0 / code 15 corner at 85 C, worst of ss_hot, ff_hot, fs_hot | as at 70 C | 20.20 dB / 38.1 kHz / 0.83 Hz / 109.5 Hz |
+| CMRR at 50 Hz, code 0, in phase / in quadrature, three sigma of 24 seeds, tt and fs_hot | within 0.0007 each | 8.7e-4 (fs_hot) / -7.4e-4 (tt), not met |
+| Supply to differential output at 50 Hz, codes 0 and 15, in phase / in quadrature, three sigma, tt and ss_cold | within 0.0007 each | 1.9e-3 / -6.5e-3 (tt, code 15), not met |
+| CMRR at 50 Hz, code 15, over 24 seeds at tt and fs_hot (dB) | printed | 18.4 to 53.8 |
+| Two chains' 50 Hz susceptance difference over G, sigma of 24 seeds, fs_hot | 0.28 or less, printed | 0.278 |
+| THD at 60 mV differential peak, tt (%) | 1 or less, stretch | 0.059 |
+| Power-down current at 70 C, reference's branch counted (nA) | under 20, stretch | 3.38 (fs_hot) |
 
-Not met, and in `signoff/pending` with their attempts: FD_PENDING
+Not met, and in `signoff/pending` with their attempts: the CMRR and supply rejection rows at code 0 (and code 15 for the supply), set by the
+two chains' 50 Hz admittance mismatch and, for the supply, by the common-mode pair's well on vdd. Of
+three attempts recorded in the design notes, only C1 and C2 doubled to 88 units meets them, at twice
+the array and half the high-pass corners, which is a change of the plan's array that is not made.
+The FD core is not drawn yet, so every FD figure is from the schematic.
+
+`.ci/run` took 26.5 minutes (1588 s) on that clean clone on 8 cores of its own, against a budget of 60
+minutes with the FD version. It ended in SIGNOFF PASS for lufba and lufba_core and in SIGNOFF OPEN for
+lufba_fd, whose open rows are exactly the four in the pending list. Before the benches were fixed, one
+FD settle run at ss_cold took about a minute on one core (2 minutes 8 seconds for both offset signs,
+`signoff sim signoff/lufba_fd.toml settle --corner ss_cold --at code=0`).
 
 ## Use
 
