@@ -836,8 +836,8 @@ reached the output common mode at -18 dB (psrr bench). The common-mode pair's de
 moderate inversion at 0.5 uA, so their tail sat at 1.472 V on a 1.62 V supply and the upper half of the
 tail source was in triode, passing the supply's signal. Devices of 16/2 um, the same area, lowered the
 tail to 1.394 V (supply bench, ss_cold), and the rejection's least sample rose to 65.8 dB with the supply
-at -45 dB on the common mode (scratch copy, with the pair's well still on its tail; the next notes move
-it).
+at -45 dB on the common mode (scratch copy, with the pair's well still on its tail, which the notes on the
+release step and on the supply through the well move).
 
 FD supply on the sense node through the common-mode pair's well
 ----------------------------------------------------------------
