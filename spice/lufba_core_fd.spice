@@ -65,7 +65,7 @@ XC2NB xp voutn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * so that it neither loads the outputs nor puts a dc path on them, since a gate-input sense has no headroom at
 * 0.3 V a side at ss_cold, a linear resistive one would load the outputs, and the conductance of a
 * diode-connected pair from each output spans five decades over the corners
-XCSPA sense voutp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+XCSPA sense voutp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 ; 1 pF a side swamps the common-mode pair's gates on the sense node
 XCSPB sense voutp sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 XCSNA sense voutn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 XCSNB sense voutn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
