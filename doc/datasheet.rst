@@ -4,8 +4,8 @@ LUFBA datasheet
 LUFBA is a duty-cycled band-pass amplifier for biopotential electrodes (ECG and EEG) in SKY130. The
 electrode couples through C1 (10 pF) into the inverting input of a folded-cascode OTA, and C2 (1 pF)
 closes the loop, so the midband gain is C1/C2 (20 dB). A segmented pseudo-resistor across C2 sets the
-DC level and the high-pass corner, which a 4-bit code programs from 0.26 Hz to 107 Hz at the typical
-corner (``make plots``, extracted). Each segment's gate follows the average of the segment's two end nodes, so its resistance holds
+DC level and the high-pass corner, which a 4-bit code programs from 0.28 Hz to 131 Hz at tt
+(``make plots``, extracted). Each segment's gate follows the average of the segment's two end nodes, so its resistance holds
 as the signal swings. The amplifier powers down between acquisition windows. After enable, a
 sequencer holds the fast-settle switches for 16 cycles of a 32.768 kHz clock, and the signal path is
 live 18 to 19 clock periods (549 to 580 us) after enable, with the output already on its baseline.
@@ -418,7 +418,8 @@ low-pass corner within 48.3 to 56.8 kHz at every code and corner of the table.
 
    High-pass corner against code at tt, ss_cold and fs_hot, from ``make plots`` (``signoff sim ac``, extracted, solid) and ``make model-codes`` (model, dashed, its record of commit 9d88ee9 on the first chain).
 
-The corner at one code spreads by 2.75 times over the corners at code 0 and by 1.5 times at code 15.
+The corner at one code spreads by 2.2 times over the five corners at code 0 and by 1.55 times at code 15
+(``make test``, extracted: 0.235 Hz at ss_cold to 0.521 Hz at fs_hot, and 106.5 Hz at ss_hot to 165.6 Hz at fs_hot).
 A system that needs a given corner to better than that must trim the code per chip.
 
 Enable timing and power-down
